@@ -1,0 +1,46 @@
+CONFIG := signoff/maevolt.toml
+BENCH ?= regulation
+CORNER ?= tt
+export TMPDIR := /tmp
+
+BENCHES := $(shell python3 -c "import tomllib; print(' '.join(b['name'] for b in tomllib.load(open('$(CONFIG)', 'rb')).get('bench', [])))")
+CORNERS := $(shell python3 -c "import tomllib; print(' '.join(c['name'] for c in tomllib.load(open('signoff/maevolt.limits.toml', 'rb'))['corner']))")
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CTRL_NETLIST := build/ctrl/mv_ctrl.spice
+
+.PHONY: run sim names rtl test pytest signoff clean
+
+# MAIN JOB
+run: BENCH = regulation
+run: CORNER = tt
+run: sim
+
+sim: names rtl
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+names:
+	@case " $(BENCHES) " in *" $(BENCH) "*) ;; *) echo "unknown bench '$(BENCH)'; choose one of: $(BENCHES)" >&2; exit 2;; esac
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown corner '$(CORNER)'; choose one of: $(CORNERS)" >&2; exit 2;; esac
+
+# CONTROLLER NETLIST
+rtl: $(CTRL_NETLIST)
+
+$(CTRL_NETLIST): rtl/mv_ctrl.sv scripts/synth_ctrl.tcl scripts/ctrl_netlist.py
+	python3 scripts/ctrl_netlist.py
+
+# TESTS AS CI RUNS THEM
+test: pytest signoff
+
+pytest:
+	python3 -m pytest -q tests
+
+signoff: rtl
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build/ctrl build/signoff

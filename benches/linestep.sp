@@ -1,0 +1,38 @@
+Maevolt input fall from 3.6 to 3.0 V in 1 us
+
+.param iload=100u
+.param vpreset=1.63
+* Transfers carry the least charge at 3.0 V, so each side of the step is timed at the charge of 3.6 V.
+.param charge={3*20p*(3.6-1.5*vpreset)}
+.param tstep={2u + 14*charge/iload}
+.param tstop={tstep + 1u + 14*charge/iload}
+
+.include ../cells/maevolt.spice
+.include ../build/ctrl/mv_ctrl.spice
+
+* SOURCES
+Vsrc vsrc 0 pwl(0 3.6 {tstep} 3.6 {tstep+1u} 3.0)
+Rsrc vsrc vin 1
+Vrefs vrefs 0 1.2
+Rref vrefs vref 10k
+xdut vin 0 vout vref maevolt
+
+* LOAD
+Iload vout 0 {iload}
+
+* PRESETS
+.ic v(vout)={vpreset}
++ v(xdut.xneta.t1)={vpreset} v(xdut.xneta.b1)={vpreset/2} v(xdut.xneta.t2)={vpreset/2} v(xdut.xneta.b2)=0
++ v(xdut.xnetb.t1)={vpreset} v(xdut.xnetb.b1)={vpreset/2} v(xdut.xnetb.t2)={vpreset/2} v(xdut.xnetb.b2)=0
++ v(xdut.xstart.latch_q)=0 v(xdut.xstart.latch_qb)={vdd} v(xdut.xstart.settle)={vdd}
+
+.save v(vout) v(vsrc) v(xdut.fire_a) v(xdut.fire_b)
+.tran 1n {tstop}
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata linestep.dat v(vout) v(vsrc) v(xdut.fire_a) v(xdut.fire_b)
+.endc
+.end

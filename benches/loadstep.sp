@@ -1,0 +1,39 @@
+Maevolt load step from 10 to 200 uA
+
+.param vpreset=1.63
+.param tstep=30u
+.param tstop={tstep+8u}
+
+.include ../cells/maevolt.spice
+.include ../build/ctrl/mv_ctrl.spice
+
+* SOURCES
+Vsrc vsrc 0 {vdd}
+Rsrc vsrc vin 1
+Vrefs vrefs 0 1.2
+Rref vrefs vref 10k
+xdut vin 0 vout vref maevolt
+
+* LOAD
+* About five transfers at 10 uA settle the loop before the step.
+Vsense vout vload 0
+Iload vload 0 pwl(0 10u {tstep} 10u {tstep+20n} 200u)
+
+* PRESETS
+.ic v(vout)={vpreset}
++ v(xdut.xneta.t1)={vpreset} v(xdut.xneta.b1)={vpreset/2} v(xdut.xneta.t2)={vpreset/2} v(xdut.xneta.b2)=0
++ v(xdut.xnetb.t1)={vpreset} v(xdut.xnetb.b1)={vpreset/2} v(xdut.xnetb.t2)={vpreset/2} v(xdut.xnetb.b2)=0
++ v(xdut.xstart.latch_q)=0 v(xdut.xstart.latch_qb)={vdd} v(xdut.xstart.settle)={vdd}
+
+.save v(vout) i(vsense) v(xdut.fire_a)
+.tran 1n {tstop}
+.meas tran vout_min_v min v(vout) from={tstep} to={tstop}
+.meas tran vout_end_v find v(vout) at={tstop}
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata loadstep.dat v(vout) i(vsense)
+.endc
+.end

@@ -1,0 +1,39 @@
+Maevolt input current at no load
+
+.param vpreset=1.63
+.param charge={3*20p*(vdd-1.5*vpreset)}
+* The rail's own load is the divider (about 1 uA) and leakage, so 30 transfers take at most this long.
+.param tstop={4u + 30*charge/0.7u}
+
+.include ../cells/maevolt.spice
+.include ../build/ctrl/mv_ctrl.spice
+
+* SOURCES
+Vsrc vsrc 0 {vdd}
+Rsrc vsrc vin 1
+Vrefs vrefs 0 1.2
+Rref vrefs vref 10k
+xdut vin 0 vout vref maevolt
+
+* PRESETS
+.ic v(vout)={vpreset}
++ v(xdut.xneta.t1)={vpreset} v(xdut.xneta.b1)={vpreset/2} v(xdut.xneta.t2)={vpreset/2} v(xdut.xneta.b2)=0
++ v(xdut.xnetb.t1)={vpreset} v(xdut.xnetb.b1)={vpreset/2} v(xdut.xnetb.t2)={vpreset/2} v(xdut.xnetb.b2)=0
++ v(xdut.xstart.latch_q)=0 v(xdut.xstart.latch_qb)={vdd} v(xdut.xstart.settle)={vdd}
+
+.save v(vout) v(vin) i(vsrc) v(xdut.fire_a)
+.tran 10n {tstop}
+
+.control
+run
+
+* WHOLE TRANSFERS
+meas tran t_first when v(xdut.fire_a)=0.8 rise=5
+meas tran t_last when v(xdut.fire_a)=0.8 rise=13
+meas tran iin_avg avg i(vsrc) from=$&t_first to=$&t_last
+meas tran vout_mean_v avg v(vout) from=$&t_first to=$&t_last
+let iin_ua = -1e6*iin_avg
+let transfer_us = 1e6*(t_last-t_first)/16
+print iin_ua transfer_us
+.endc
+.end

@@ -1,0 +1,52 @@
+Maevolt regulation at a constant load
+
+.param iload=100u
+.param vpreset=1.63
+.param charge={3*20p*(vdd-1.5*vpreset)}
+.param tstop={4u + 30*charge/iload}
+.csparam iload={iload}
+
+.include ../cells/maevolt.spice
+.include ../build/ctrl/mv_ctrl.spice
+
+* SOURCES
+Vsrc vsrc 0 {vdd}
+Rsrc vsrc vin 1
+Vrefs vrefs 0 1.2
+Rref vrefs vref 10k
+xdut vin 0 vout vref maevolt
+
+* LOAD
+Iload vout 0 {iload}
+
+* PRESETS
+* The start latch is preset clear with the rail above V_R, so it sets at once and the controller leaves a
+* known reset with `below` already asserted.
+.ic v(vout)={vpreset}
++ v(xdut.xneta.t1)={vpreset} v(xdut.xneta.b1)={vpreset/2} v(xdut.xneta.t2)={vpreset/2} v(xdut.xneta.b2)=0
++ v(xdut.xnetb.t1)={vpreset} v(xdut.xnetb.b1)={vpreset/2} v(xdut.xnetb.t2)={vpreset/2} v(xdut.xnetb.b2)=0
++ v(xdut.xstart.latch_q)=0 v(xdut.xstart.latch_qb)={vdd} v(xdut.xstart.settle)={vdd}
+
+.save v(vout) v(vin) i(vsrc) v(xdut.below) v(xdut.fire_a) v(xdut.fire_b) v(xdut.rescue_on_n)
+.tran 1n {tstop}
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+
+* WHOLE TRANSFERS
+* Network A starts every other transfer, so its 5th and 13th fires bound transfers 9 to 24.
+meas tran t_first when v(xdut.fire_a)=0.8 rise=5
+meas tran t_last when v(xdut.fire_a)=0.8 rise=13
+meas tran vout_mean_v avg v(vout) from=$&t_first to=$&t_last
+meas tran vout_max max v(vout) from=$&t_first to=$&t_last
+meas tran vout_min min v(vout) from=$&t_first to=$&t_last
+meas tran pin_w avg par('-v(vin)*i(vsrc)') from=$&t_first to=$&t_last
+let ripple_mv = 1000*(vout_max-vout_min)
+let efficiency_pct = 100*vout_mean_v*iload/pin_w
+let transfer_us = 1e6*(t_last-t_first)/16
+print ripple_mv efficiency_pct transfer_us
+wrdata regulation.dat v(xdut.below) v(xdut.fire_a) v(xdut.fire_b) v(xdut.rescue_on_n)
+.endc
+.end

@@ -1,0 +1,42 @@
+.subckt maevolt vin vss vout vref
+
+* BIAS AND REFERENCE PATH
+xbias vin vss ib_fire ib_rescue ib_rescue_sw ib_start bias_ok mv_bias
+xdiv vout vss tap_fire tap_rescue mv_divider
+
+* COMPARATORS
+xcmpf vin vout vss vref tap_fire ib_fire below_hv below mv_comparator
+xcmpr vin vout vss vref tap_rescue ib_rescue low_hv low_lv mv_comparator
+
+* START-UP AND CONTROL
+xstart vin vout vss vref ib_start bias_ok low_hv vin_ok run rescue_on_n rst_n mv_start
+xctrl vout vss below rst_n fire_a fire_b mv_ctrl
+
+* POWER STAGE
+xneta vin vout vss fire_a run mv_network
+xnetb vin vout vss fire_b run mv_network
+xresc vin vout vss rescue_on_n ib_rescue_sw mv_rescue
+xcout vout vss mv_outcap
+
+* WIRE LOADS
+Cw_vin vin vss 200f
+Cw_vout vout vss 200f
+Cw_vref vref vss 30f
+Cw_tap_fire tap_fire vss 10f
+Cw_tap_rescue tap_rescue vss 10f
+Cw_ib_fire ib_fire vss 20f
+Cw_ib_rescue ib_rescue vss 20f
+Cw_ib_rescue_sw ib_rescue_sw vss 20f
+Cw_ib_start ib_start vss 20f
+Cw_bias_ok bias_ok vss 10f
+Cw_below_hv below_hv vss 5f
+Cw_below below vss 20f
+Cw_low_hv low_hv vss 20f
+Cw_low_lv low_lv vss 5f
+Cw_vin_ok vin_ok vss 10f
+Cw_run run vss 60f
+Cw_rescue_on_n rescue_on_n vss 30f
+Cw_rst_n rst_n vss 20f
+Cw_fire_a fire_a vss 40f
+Cw_fire_b fire_b vss 40f
+.ends maevolt

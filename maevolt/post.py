@@ -1,0 +1,110 @@
+"""Figures of the whole-circuit benches that need edge counts: python3 -m maevolt.post BENCH."""
+
+import os
+import sys
+
+from . import measure
+
+LOGIC_LEVEL = 0.8  # half of the rail, for the controller's outputs and `below`
+WARMUP_TRANSFERS = 8
+MEASURED_TRANSFERS = 16
+
+
+def waveforms(bench, names):
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise measure.MeasureError("SIGNOFF_DIR is not set")
+    return measure.read_wrdata(os.path.join(folder, f"{bench}.dat"), names)
+
+
+def supply():
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise measure.MeasureError("SIGNOFF_VDD is not set to a number") from None
+
+
+def fire_edges(wave):
+    fire_a = measure.crossings(wave["time"], wave["v(xdut.fire_a)"], LOGIC_LEVEL)
+    fire_b = measure.crossings(wave["time"], wave["v(xdut.fire_b)"], LOGIC_LEVEL)
+    return fire_a, sorted([*fire_a, *fire_b])
+
+
+def transfer_window(fire_a, first, count):
+    """From the fire of network A that starts transfer `first` (1-based, odd) over `count` whole transfers."""
+    start, stop = (first - 1) // 2, (first - 1 + count) // 2
+    if len(fire_a) <= stop:
+        raise measure.MeasureError(f"only {len(fire_a)} fires of network A, so transfer {first + count} never came")
+    return fire_a[start], fire_a[stop]
+
+
+# BENCHES
+
+def regulation():
+    names = ["v(xdut.below)", "v(xdut.fire_a)", "v(xdut.fire_b)", "v(xdut.rescue_on_n)"]
+    wave = waveforms("regulation", names)
+    fire_a, fires = fire_edges(wave)
+    start, stop = transfer_window(fire_a, WARMUP_TRANSFERS + 1, MEASURED_TRANSFERS)
+    below = measure.crossings(wave["time"], wave["v(xdut.below)"], LOGIC_LEVEL)
+    worst, counts = measure.fires_per_crossing(below, fires, start, stop)
+    rescue = measure.crossings(wave["time"], wave["v(xdut.rescue_on_n)"], supply() / 2, rising=False)
+    return {"fires_per_crossing": worst, "crossings": len(counts),
+            "rescue_activations": measure.count_in(rescue, start, stop)}
+
+
+def loadstep():
+    wave = waveforms("loadstep", ["v(vout)", "i(vsense)"])
+    current = wave["i(vsense)"]
+    middle = (current.min() + current.max()) / 2
+    steps = measure.crossings(wave["time"], current, middle)
+    if steps.size != 1:
+        raise measure.MeasureError(f"the load current rises {steps.size} times, not once")
+    recovery = measure.recovery_after(wave["time"], wave["v(vout)"], steps[0], 1.58)
+    return {"recovery_us": recovery * 1e6}
+
+
+def linestep():
+    wave = waveforms("linestep", ["v(vout)", "v(vsrc)", "v(xdut.fire_a)", "v(xdut.fire_b)"])
+    time, vout = wave["time"], wave["v(vout)"]
+    falls = measure.crossings(time, wave["v(vsrc)"], 3.3, rising=False)
+    if falls.size != 1:
+        raise measure.MeasureError(f"the input crosses 3.3 V downwards {falls.size} times, not once")
+    fire_a, _ = fire_edges(wave)
+    before = fire_a[fire_a < falls[0]]
+    after = fire_a[fire_a > falls[0]]
+    half = MEASURED_TRANSFERS // 4  # network A fires every other transfer: 8 transfers a side
+    if before.size < half + 1 or after.size < half + 1:
+        raise measure.MeasureError("too few whole transfers on one side of the input step")
+    mean_before = measure.mean_between(time, vout, before[-half - 1], before[-1])
+    mean_after = measure.mean_between(time, vout, after[-half - 1], after[-1])
+    return {"mean_before_v": mean_before, "mean_after_v": mean_after,
+            "mean_shift_mv": abs(mean_after - mean_before) * 1e3}
+
+
+def startup():
+    wave = waveforms("startup", ["v(vout)", "v(xdut.fire_a)", "v(xdut.fire_b)"])
+    settle = measure.settle_time(wave["time"], wave["v(vout)"], 1.58, 1.75)
+    _, fires = fire_edges(wave)
+    return {"settle_us": settle * 1e6, "peak_rail_v": float(wave["v(vout)"].max()),
+            "fires_after_settle": measure.count_in(fires, settle, wave["time"][-1])}
+
+
+BENCHES = {"regulation": regulation, "loadstep": loadstep, "linestep": linestep, "startup": startup}
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m maevolt.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[0]]()
+    except measure.MeasureError as error:
+        print(f"Error: {argv[0]} post-processing: {error}")
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
