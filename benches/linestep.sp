@@ -27,12 +27,14 @@ Iload vout 0 {iload}
 + v(xdut.xstart.latch_q)=0 v(xdut.xstart.latch_qb)={vdd} v(xdut.xstart.settle)={vdd}
 
 .save v(vout) v(vsrc) v(xdut.fire_a) v(xdut.fire_b)
-.tran 1n {tstop}
+.option klu method=gear
+.tran 1n {tstop} 0 10n
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
 wrdata linestep.dat v(vout) v(vsrc) v(xdut.fire_a) v(xdut.fire_b)
+quit
 .endc
 .end

@@ -1,8 +1,8 @@
 Maevolt load step from 10 to 200 uA
 
 .param vpreset=1.63
-.param tstep=30u
-.param tstop={tstep+8u}
+.param tstep=12u
+.param tstop={tstep+3u}
 
 .include ../cells/maevolt.spice
 .include ../build/ctrl/mv_ctrl.spice
@@ -15,7 +15,7 @@ Rref vrefs vref 10k
 xdut vin 0 vout vref maevolt
 
 * LOAD
-* About five transfers at 10 uA settle the loop before the step.
+* Two or three transfers at 10 uA settle the loop before the step.
 Vsense vout vload 0
 Iload vload 0 pwl(0 10u {tstep} 10u {tstep+20n} 200u)
 
@@ -26,14 +26,15 @@ Iload vload 0 pwl(0 10u {tstep} 10u {tstep+20n} 200u)
 + v(xdut.xstart.latch_q)=0 v(xdut.xstart.latch_qb)={vdd} v(xdut.xstart.settle)={vdd}
 
 .save v(vout) i(vsense) v(xdut.fire_a)
-.tran 1n {tstop}
+.option klu method=gear
+.tran 1n {tstop} 0 10n
 .meas tran vout_min_v min v(vout) from={tstep} to={tstop}
-.meas tran vout_end_v find v(vout) at={tstop}
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
 wrdata loadstep.dat v(vout) i(vsense)
+quit
 .endc
 .end

@@ -21,11 +21,29 @@ xdut vin 0 vout vref maevolt
 + v(xdut.xnetb.t1)={vpreset} v(xdut.xnetb.b1)={vpreset/2} v(xdut.xnetb.t2)={vpreset/2} v(xdut.xnetb.b2)=0
 + v(xdut.xstart.latch_q)=0 v(xdut.xstart.latch_qb)={vdd} v(xdut.xstart.settle)={vdd}
 
-.save v(vout) v(vin) i(vsrc) v(xdut.fire_a)
-.tran 10n {tstop}
+.save v(vout) v(vin) i(vsrc) v(xdut.below) v(xdut.fire_a) v(xdut.fire_b) v(xdut.rescue_on_n)
++ v(xdut.xctrl.phase) v(xdut.xctrl.tap_r)
+.option klu method=gear
+* A 50 ns step keeps the 1 ms run within reach. The controller's kit flip-flop can flip after a long
+* step in this ngspice, so the post-processing counts fires per crossing to expose any such flip.
+.tran 1n {tstop} 0 50n
 
 .control
+set wr_singlescale
+set wr_vecnames
+* STOP AFTER 24 TRANSFERS
+stop when v(xdut.fire_a) > 0.8
 run
+let fires = 1
+while fires < 13
+  delete all
+  stop when v(xdut.fire_a) < 0.8
+  resume
+  delete all
+  stop when v(xdut.fire_a) > 0.8
+  resume
+  let fires = fires + 1
+end
 
 * WHOLE TRANSFERS
 meas tran t_first when v(xdut.fire_a)=0.8 rise=5
@@ -35,5 +53,7 @@ meas tran vout_mean_v avg v(vout) from=$&t_first to=$&t_last
 let iin_ua = -1e6*iin_avg
 let transfer_us = 1e6*(t_last-t_first)/16
 print iin_ua transfer_us
+wrdata quiescent.dat v(xdut.below) v(xdut.fire_a) v(xdut.fire_b) v(xdut.rescue_on_n) v(xdut.xctrl.phase) v(xdut.xctrl.tap_r)
+quit
 .endc
 .end

@@ -28,12 +28,30 @@ Iload vout 0 {iload}
 + v(xdut.xstart.latch_q)=0 v(xdut.xstart.latch_qb)={vdd} v(xdut.xstart.settle)={vdd}
 
 .save v(vout) v(vin) i(vsrc) v(xdut.below) v(xdut.fire_a) v(xdut.fire_b) v(xdut.rescue_on_n)
-.tran 1n {tstop}
++ v(xdut.xctrl.phase) v(xdut.xctrl.tap_r)
+.option klu method=gear
+* The kit flip-flop of the controller can land in its other state after a long step, since this
+* ngspice starts each step from a predicted solution, so the step is held at 10 ns or less.
+.tran 1n {tstop} 0 10n
 
 .control
 set wr_singlescale
 set wr_vecnames
+* STOP AFTER 24 TRANSFERS
+* The run ends at the 13th fire of network A, so its length is a count of transfers. The stop time of
+* .tran only bounds a circuit that never fires.
+stop when v(xdut.fire_a) > 0.8
 run
+let fires = 1
+while fires < 13
+  delete all
+  stop when v(xdut.fire_a) < 0.8
+  resume
+  delete all
+  stop when v(xdut.fire_a) > 0.8
+  resume
+  let fires = fires + 1
+end
 
 * WHOLE TRANSFERS
 * Network A starts every other transfer, so its 5th and 13th fires bound transfers 9 to 24.
@@ -42,11 +60,13 @@ meas tran t_last when v(xdut.fire_a)=0.8 rise=13
 meas tran vout_mean_v avg v(vout) from=$&t_first to=$&t_last
 meas tran vout_max max v(vout) from=$&t_first to=$&t_last
 meas tran vout_min min v(vout) from=$&t_first to=$&t_last
-meas tran pin_w avg par('-v(vin)*i(vsrc)') from=$&t_first to=$&t_last
+let pin = -v(vin)*i(vsrc)
+meas tran pin_w avg pin from=$&t_first to=$&t_last
 let ripple_mv = 1000*(vout_max-vout_min)
 let efficiency_pct = 100*vout_mean_v*iload/pin_w
 let transfer_us = 1e6*(t_last-t_first)/16
 print ripple_mv efficiency_pct transfer_us
-wrdata regulation.dat v(xdut.below) v(xdut.fire_a) v(xdut.fire_b) v(xdut.rescue_on_n)
+wrdata regulation.dat v(xdut.below) v(xdut.fire_a) v(xdut.fire_b) v(xdut.rescue_on_n) v(xdut.xctrl.phase) v(xdut.xctrl.tap_r)
+quit
 .endc
 .end

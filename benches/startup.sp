@@ -4,7 +4,7 @@ Maevolt cold start from a 20 us input ramp
 .param tramp=20u
 .param vref_start=0
 .param vref_rise={tramp}
-.param tstop={tramp+50u}
+.param tstop={tramp+40u}
 
 .include ../cells/maevolt.spice
 .include ../build/ctrl/mv_ctrl.spice
@@ -21,7 +21,8 @@ xdut vin 0 vout vref maevolt
 Rload vout 0 {1.65/iload}
 
 .save v(vout) v(vin) v(xdut.fire_a) v(xdut.fire_b) v(xdut.rst_n)
-.tran 1n {tstop}
+.option klu method=gear
+.tran 1n {tstop} 0 10n
 .meas tran rail_at_reset_v find v(vout) when v(xdut.rst_n)=0.8 rise=1
 
 .control
@@ -29,5 +30,6 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata startup.dat v(vout) v(xdut.fire_a) v(xdut.fire_b)
+quit
 .endc
 .end

@@ -65,18 +65,42 @@ def within(times, start, stop):
 
 # REGULATION
 
-def fires_per_crossing(below_rise, fires, start, stop):
+def fires_per_crossing(below_rise, fires, start, stop, lead=20e-9):
     """Fires that follow each rising edge of `below` before the next one, for crossings inside the window.
 
     Returns (worst, counts). A crossing is counted only when its next rising edge also lies in the window,
-    so that every count covers a whole crossing.
+    so that every count covers a whole crossing. Each crossing opens `lead` seconds before its edge,
+    because the controller's gate trips below the level at which the edge is taken.
     """
     edges = within(below_rise, start, stop)
     if edges.size < 2:
         raise MeasureError("fewer than two fire-comparator crossings in the window")
     fires = np.sort(np.asarray(fires, float))
-    counts = [int(np.count_nonzero((fires >= first) & (fires < second))) for first, second in zip(edges[:-1], edges[1:])]
+    counts = [int(np.count_nonzero((fires >= first - lead) & (fires < second - lead)))
+              for first, second in zip(edges[:-1], edges[1:])]
     return max(counts), counts
+
+
+def rearm_margins(toggles, rearms, releases):
+    """For each toggle of the fire register: re-arm time, release time and their difference.
+
+    toggles and rearms are the register's edges and the delay chain's last tap, both directions merged;
+    releases are the falling edges of `below`. A toggle whose release comes after the next toggle is
+    left out, since the comparator then never released between fires (back-to-back transfers).
+    """
+    toggles, rearms, releases = (np.sort(np.asarray(edges, float)) for edges in (toggles, rearms, releases))
+    found = []
+    for at, toggle in enumerate(toggles):
+        later = rearms[rearms > toggle]
+        freed = releases[releases > toggle]
+        if later.size == 0 or freed.size == 0:
+            continue
+        if at + 1 < toggles.size and freed[0] > toggles[at + 1]:
+            continue
+        found.append((later[0] - toggle, freed[0] - toggle))
+    if not found:
+        raise MeasureError("no fire was followed by both a re-arm and a release")
+    return [(rearm, release, rearm - release) for rearm, release in found]
 
 
 def count_in(edges, start, stop):

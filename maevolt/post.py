@@ -30,6 +30,10 @@ def fire_edges(wave):
     return fire_a, sorted([*fire_a, *fire_b])
 
 
+def both_edges(time, signal):
+    return sorted([*measure.crossings(time, signal, LOGIC_LEVEL), *measure.crossings(time, signal, LOGIC_LEVEL, rising=False)])
+
+
 def transfer_window(fire_a, first, count):
     """From the fire of network A that starts transfer `first` (1-based, odd) over `count` whole transfers."""
     start, stop = (first - 1) // 2, (first - 1 + count) // 2
@@ -40,16 +44,24 @@ def transfer_window(fire_a, first, count):
 
 # BENCHES
 
-def regulation():
-    names = ["v(xdut.below)", "v(xdut.fire_a)", "v(xdut.fire_b)", "v(xdut.rescue_on_n)"]
-    wave = waveforms("regulation", names)
+def regulation(bench="regulation"):
+    names = ["v(xdut.below)", "v(xdut.fire_a)", "v(xdut.fire_b)", "v(xdut.rescue_on_n)",
+             "v(xdut.xctrl.phase)", "v(xdut.xctrl.tap_r)"]
+    wave = waveforms(bench, names)
     fire_a, fires = fire_edges(wave)
     start, stop = transfer_window(fire_a, WARMUP_TRANSFERS + 1, MEASURED_TRANSFERS)
     below = measure.crossings(wave["time"], wave["v(xdut.below)"], LOGIC_LEVEL)
     worst, counts = measure.fires_per_crossing(below, fires, start, stop)
     rescue = measure.crossings(wave["time"], wave["v(xdut.rescue_on_n)"], supply() / 2, rising=False)
+    toggles = measure.within(both_edges(wave["time"], wave["v(xdut.xctrl.phase)"]), start, stop)
+    rearms = both_edges(wave["time"], wave["v(xdut.xctrl.tap_r)"])
+    releases = measure.crossings(wave["time"], wave["v(xdut.below)"], LOGIC_LEVEL, rising=False)
+    margins = measure.rearm_margins(toggles, rearms, releases)
+    worst_margin = min(margins, key=lambda item: item[2])
     return {"fires_per_crossing": worst, "crossings": len(counts),
-            "rescue_activations": measure.count_in(rescue, start, stop)}
+            "rescue_activations": measure.count_in(rescue, start, stop),
+            "rearm_ns": worst_margin[0] * 1e9, "release_ns": worst_margin[1] * 1e9,
+            "rearm_margin_ns": worst_margin[2] * 1e9}
 
 
 def loadstep():
@@ -89,7 +101,11 @@ def startup():
             "fires_after_settle": measure.count_in(fires, settle, wave["time"][-1])}
 
 
-BENCHES = {"regulation": regulation, "loadstep": loadstep, "linestep": linestep, "startup": startup}
+def quiescent():
+    return regulation("quiescent")
+
+
+BENCHES = {"regulation": regulation, "quiescent": quiescent, "loadstep": loadstep, "linestep": linestep, "startup": startup}
 
 
 def main(argv):

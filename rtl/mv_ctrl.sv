@@ -1,6 +1,6 @@
 // Self-timed fire controller for the two flying-capacitor networks.
 module mv_ctrl #(
-  parameter int PULSE_CELLS = 40,     // T_p in delay cells
+  parameter int PULSE_STAGES = 15,     // T_p in delay stages
   parameter int LATE_CELLS = 2        // holds go high past the register's pulse width
 ) (
   input  logic below,
@@ -9,7 +9,7 @@ module mv_ctrl #(
   output logic fire_b
 );
 
-  localparam int REARM_CELLS = 3 * PULSE_CELLS;
+  localparam int REARM_STAGES = 3 * PULSE_STAGES;
 
   logic phase;
   logic go;
@@ -18,7 +18,7 @@ module mv_ctrl #(
   logic rst_late;
   logic tap_p;
   logic tap_r;
-  logic [REARM_CELLS:0] chain;
+  logic [REARM_STAGES:0] chain;
   logic [LATE_CELLS:0] late;
   logic [2:0] release_chain;
   logic pulse_a;
@@ -27,18 +27,18 @@ module mv_ctrl #(
   // DELAY CHAIN
   assign chain[0] = phase;
 
-  for (genvar i = 0; i < REARM_CELLS; i++) begin : g_chain
-    sky130_fd_sc_hd__dlygate4sd3_1 u_delay (.A(chain[i]), .X(chain[i+1]));
+  for (genvar i = 0; i < REARM_STAGES; i++) begin : g_chain
+    mv_delay_stage u_delay (.a(chain[i]), .x(chain[i+1]));
   end
 
-  assign tap_p = chain[PULSE_CELLS];
-  assign tap_r = chain[REARM_CELLS];
+  assign tap_p = chain[PULSE_STAGES];
+  assign tap_r = chain[REARM_STAGES];
 
   // GO PULSE WIDTH
   assign late[0] = phase;
 
   for (genvar i = 0; i < LATE_CELLS; i++) begin : g_late
-    sky130_fd_sc_hd__dlygate4sd3_1 u_delay (.A(late[i]), .X(late[i+1]));
+    sky130_fd_sc_hd__clkdlybuf4s50_1 u_delay (.A(late[i]), .X(late[i+1]));
   end
 
   assign phase_late = late[LATE_CELLS];
@@ -49,7 +49,7 @@ module mv_ctrl #(
   assign release_chain[0] = rst_n;
 
   for (genvar i = 0; i < 2; i++) begin : g_release
-    sky130_fd_sc_hd__dlygate4sd3_1 u_delay (.A(release_chain[i]), .X(release_chain[i+1]));
+    sky130_fd_sc_hd__clkdlybuf4s50_1 u_delay (.A(release_chain[i]), .X(release_chain[i+1]));
   end
 
   assign rst_late = release_chain[2];

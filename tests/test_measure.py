@@ -63,6 +63,11 @@ def test_crossings_outside_window_are_not_counted():
     assert counts == [1, 1] and worst == 1
 
 
+def test_fire_just_ahead_of_its_edge_belongs_to_that_crossing():
+    worst, counts = measure.fires_per_crossing([1.0e-6, 2.0e-6, 3.0e-6], [0.995e-6, 1.995e-6], 0.0, 4e-6)
+    assert counts == [1, 1] and worst == 1
+
+
 def test_too_few_crossings_fail():
     with pytest.raises(measure.MeasureError):
         measure.fires_per_crossing([1.0], [1.1], 0.0, 2.0)
@@ -111,3 +116,19 @@ def test_mean_is_a_time_average():
 def test_mean_outside_run_fails():
     with pytest.raises(measure.MeasureError):
         measure.mean_between([0.0, 1.0], [1.0, 1.0], 0.5, 2.0)
+
+
+def test_rearm_margin_per_fire():
+    margins = measure.rearm_margins([0.0, 100.0], [60.0, 160.0], [30.0, 140.0])
+    assert margins == [(60.0, 30.0, 30.0), (60.0, 40.0, 20.0)]
+
+
+def test_back_to_back_fires_have_no_release_margin():
+    # the first release only comes after the second toggle, so only the second fire is judged
+    margins = measure.rearm_margins([0.0, 60.0], [60.0, 120.0], [90.0])
+    assert margins == [(60.0, 30.0, 30.0)]
+
+
+def test_rearm_margin_needs_edges():
+    with pytest.raises(measure.MeasureError):
+        measure.rearm_margins([0.0], [], [10.0])
