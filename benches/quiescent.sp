@@ -26,6 +26,7 @@ xdut vin 0 vout vref maevolt
 .option klu method=gear
 * A 50 ns step keeps the 1 ms run within reach. The controller's kit flip-flop can flip after a long
 * step in this ngspice, so the post-processing counts fires per crossing to expose any such flip.
+.csparam tstop={tstop}
 .tran 1n {tstop} 0 50n
 
 .control
@@ -36,9 +37,15 @@ stop when v(xdut.fire_a) > 0.8
 run
 let fires = 1
 while fires < 13
+  if time[length(time)-1] > tstop*0.999
+    break
+  end
   delete all
   stop when v(xdut.fire_a) < 0.8
   resume
+  if time[length(time)-1] > tstop*0.999
+    break
+  end
   delete all
   stop when v(xdut.fire_a) > 0.8
   resume

@@ -32,6 +32,7 @@ Iload vout 0 {iload}
 .option klu method=gear
 * The kit flip-flop of the controller can land in its other state after a long step, since this
 * ngspice starts each step from a predicted solution, so the step is held at 10 ns or less.
+.csparam tstop={tstop}
 .tran 1n {tstop} 0 10n
 
 .control
@@ -44,9 +45,15 @@ stop when v(xdut.fire_a) > 0.8
 run
 let fires = 1
 while fires < 13
+  if time[length(time)-1] > tstop*0.999
+    break
+  end
   delete all
   stop when v(xdut.fire_a) < 0.8
   resume
+  if time[length(time)-1] > tstop*0.999
+    break
+  end
   delete all
   stop when v(xdut.fire_a) > 0.8
   resume

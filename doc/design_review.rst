@@ -20,39 +20,68 @@ covers the finding and says whether it has run yet.
      - blocker
      - The controller fires whenever `below` is high and it is armed, leaves reset armed, and is disarmed
        for T_r after each fire.
-     - STATUS_DR1
+     - Row ``startup_fires`` (fires after settling, more than 0) and the regulation benches, which all start from a preset rail below V_F with the controller in reset. The logic bench case with `below` high through the release is not yet run, as the logic bench is not built.
    * - DR2
      - With T_r = 2 T_p the comparator releases `below` after re-arm at ff_hot, so two transfers fire on
        one crossing and the ripple at 200 uA reaches 56 to 66 mV.
      - blocker
      - T_r = 3 T_p from the same delay chain, the rule t_ctrl + t_cross + t_rec + 5 ns <= T_r at every
        corner, and C_f = 20 pF.
-     - STATUS_DR2
+     - Rows ``fires_per_crossing`` (exactly 1 at 10 uA), ``ripple`` and ``rearm_margin`` (re-arm time less the comparator release, at least 5 ns) at every corner.
    * - DR3
      - The divider tap lags the rail (327 kOhm against the tap's own capacitance), so several transfers
        fire on one crossing.
      - major
      - Units 0.35 um wide and a MIM capacitor from the rail to each tap, sized to the resistive ratio.
-     - STATUS_DR3
+     - Rows ``comparator_delay`` and ``comparator_recovery`` on the comparator bench, which drives the comparator through mv_divider, and ``fires_per_crossing``.
    * - DR4
      - nfets for S3 to S5 have too little gate drive at ss_cold, and the networks deliver almost nothing.
      - blocker
      - S3, S4 and S5 are pfets with the gate driven to 0, sized for 90 % settling within T_p.
-     - STATUS_DR4
+     - Row ``network_charge`` on the network bench at every corner (charge per transfer against 3 C_f (V_IN - 1.5 V_OUT)), and ``rescue_idle`` at 100 uA. The regulation run at ss_cold with 200 uA is part of ``vout_mean`` and ``ripple``.
    * - DR5
      - The start latch can set before the comparators can decide, so the rail follows VIN or the
        controller is never reset.
      - major
      - `vin_ok` is asserted only once both comparators can decide, with hysteresis, and it gates the rescue
        enable and the latch set.
-     - STATUS_DR5
+     - Rows ``vin_ok_threshold`` (at most 2.9 V), ``vin_ok_without_vref`` and ``startup_vref_late`` (rail at least 1.5 V when rst_n rises). The 1 ms ramp and the VREF-from-zero cases of the whole circuit at ss_cold and ff_hot are not yet run.
    * - DR6
      - Gate drive and controller energy were under-counted, so the efficiency budget was optimistic.
      - minor
      - Budget re-made at 10 pJ and 3 pJ a transfer (59.7 % against 55 %).
-     - STATUS_DR6
+     - Row ``efficiency`` at tt. The network bench splits out the input charge of the level shifter and drivers (qin_drive_pc).
    * - DR7
      - The longest run and the whole CI were over their CPU budget with long fixed windows.
      - major
      - Windows bounded by counts of transfers, with .ic presets, 8 transfers of warm-up and 16 measured.
-     - STATUS_DR7
+     - The README lists each bench's CPU time at tt and the wall time of the whole run.
+
+A second reading of the plan and the specification raised two more cases. Both held for the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 24 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR8
+     - VREF arrives after VIN. The VIN detector sees full headroom with its input pair at 0 V, the start
+       latch sets with the rail near 0 V, and rst_n then rises with the rail, so the controller leaves
+       reset unpowered and in an unknown state.
+     - major
+     - mv_start holds `vin_ok` low until an nfet detector on VREF has tripped and a settling delay of
+       about 2.5 us has passed.
+     - Rows ``vin_ok_without_vref`` (block bench) and ``startup_vref_late`` (whole circuit, VREF 30 us late).
+   * - DR9
+     - Fast logic with high-resistance passives stretches the comparator's recovery past re-arm, so two
+       transfers fire on one crossing and the ripple at 200 uA passes 50 mV. No planned run crosses fast
+       transistors with high resistance.
+     - major
+     - The comparator's recovery was made to depend little on its bias current (clamped swings), and the
+       margin is measured on every regulation run.
+     - Row ``rearm_margin`` at every corner. The whole-circuit ripple run at ff, 85 C, 3.6 V with high
+       resistance and low capacitance was run once outside CI (ripple 27.2 mV, re-arm margin 31.8 ns, `signoff sim` of the regulation bench at 200 uA on a scratch corner).

@@ -14,4 +14,4 @@ None yet. vin_ok in mv_start carries its own vin threshold (at least 2.6 V), so 
 
 ## Run
 
-`signoff sim build/dev/frontend/frontend.toml bias --corner tt --at tramp=1m`, figure vin_bias_ok_v, with ib_fire and det dumped from a scratch copy of the bench (biasdev).
+`signoff sim signoff/maevolt.toml bias --corner tt --at tramp=1m`, figure vin_bias_ok_v, with ib_fire and det written out from a development copy of the bench, which is not kept.

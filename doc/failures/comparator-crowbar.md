@@ -25,4 +25,4 @@ A cleaner cure needs more gain ahead of the inverter without a static current at
 
 ## Run
 
-Slow-sweep part of the comparator bench at tt (1 to 19 us, 1 mV/us), with a copy of the cell that gives each inverter its own supply source (scratch bench cmpdev in build/dev/frontend).
+Slow-sweep part of the comparator bench at tt (1 to 19 us, 1 mV/us), with a copy of the cell that gives each inverter its own supply source (a development copy, not kept).

@@ -14,4 +14,4 @@ The load, the mirror and the gain-stage nfet now share W = 1 um and L = 0.5 um, 
 
 ## Run
 
-`signoff sim build/dev/frontend/frontend.toml comparator --corner tt`, figures delay_ns, recovery_ns and offset_mv.
+`signoff sim signoff/maevolt.toml comparator --corner tt`, figures delay_ns, recovery_ns and offset_mv.

@@ -14,4 +14,4 @@ The bottom capacitors were resized against the measured error to 16 x 12.6 um (t
 
 ## Run
 
-Scratch bench divtune in build/dev/frontend (rail ramp and step on mv_divider alone), at tt, ss_cold and ff_hot.
+A development bench with a rail ramp and step on mv_divider alone, which is not kept,, at tt, ss_cold and ff_hot.

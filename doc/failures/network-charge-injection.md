@@ -19,4 +19,4 @@ S1 and S2 now follow S3 and S4 in both directions (mv_phase senses g34 with a lo
 
 ## Run
 
-`signoff sim build/dev/network/network.toml network --corner tt` and `--corner ff_hot`, figures node_min_v, node_max_v and node_above_vin_v.
+`signoff sim signoff/maevolt.toml network --corner tt` and `--corner ff_hot`, figures node_min_v, node_max_v and node_above_vin_v.

@@ -10,8 +10,8 @@ The switch gates themselves take 0.62 pC (S1 and S2) and 0.87 pC (S3 and S4) for
 
 ## Fix
 
-The final stages were cut to 4/8 um (S1 and S2, pfet/nfet) and 12/8 um (S3 and S4), the middle stages to match, and the phase logic pfets to 1 to 2 um. The weak pull-up of the S1 and S2 driver is also what gives their slow turn-off (network-charge-injection.md). The drive charge fell to 3.06 pC a transfer at tt (10.1 pJ), measured with separate driver supplies. The bench figure qin_drive_pc reads 5 % higher because it counts the t nodes' parasitic charge as drive.
+The final stages were cut to 4/8 um (S1 and S2, pfet/nfet) and 12/8 um (S3 and S4), the middle stages to match, and the phase logic pfets to 1 to 2 um. The weak pull-up of the S1 and S2 driver is also what gives their slow turn-off (see the note on the flying-capacitor nodes at the phase edges). The drive charge fell to 3.06 pC a transfer at tt (10.1 pJ), measured with separate driver supplies. The bench figure qin_drive_pc reads 5 % higher because it counts the t nodes' parasitic charge as drive.
 
 ## Run
 
-`signoff sim build/dev/network/network.toml network --corner tt`, figures qin_drive_pc and drive_energy_pj, and the split-supply copy of the bench in build/dev/network/dbg.
+`signoff sim signoff/maevolt.toml network --corner tt`, figures qin_drive_pc and drive_energy_pj and a development copy of the bench with a supply for each sub-block, which is not kept.

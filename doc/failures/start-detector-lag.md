@@ -14,4 +14,4 @@ The replica bodies are now tied to vin, so rs follows vin and the thresholds mov
 
 ## Run
 
-`signoff sim build/dev/control/control.toml start --corner CORNER`, figure vin_ok_c_rise_v, with v(xsc.rs), v(xsc.rx) and v(xsc.cmp) written out from the run's deck.
+`signoff sim signoff/maevolt.toml start --corner CORNER`, figure vin_ok_c_rise_v, with v(xsc.rs), v(xsc.rx) and v(xsc.cmp) written out from the run's deck.

@@ -14,4 +14,4 @@ The replica is now three L = 20 um devices in series, and the hysteresis path is
 
 ## Run
 
-`signoff sim build/dev/control/control.toml start --corner CORNER` for tt, ss_cold and ff_hot.
+`signoff sim signoff/maevolt.toml start --corner CORNER` for tt, ss_cold and ff_hot.

@@ -14,4 +14,4 @@ The switch now sits on the drain side of the hysteresis device, whose source sta
 
 ## Run
 
-`signoff sim build/dev/control/control.toml start --corner tt`, with the waveforms of xsa.rs and xsa.cmp written out from the run's deck.
+`signoff sim signoff/maevolt.toml start --corner tt`, with the waveforms of xsa.rs and xsa.cmp written out from the run's deck.

@@ -14,4 +14,4 @@ The replica now drains into a diode-connected nfet, so it carries the whole tail
 
 ## Run
 
-`signoff sim build/dev/control/control.toml start --corner tt`, before and after the change.
+`signoff sim signoff/maevolt.toml start --corner tt`, before and after the change.
