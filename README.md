@@ -24,7 +24,85 @@ Two identical flying-capacitor networks rest in their series phase between the r
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic, which is transistor-level SPICE with estimated wire loads. Nothing is drawn or extracted yet, and no figure comes from the model, which does not exist yet. The table is the one that `signoff run signoff/maevolt.toml` wrote (build/signoff/maevolt/spec/table.md) in the clean-clone CI run of 2026-12-24 described below. Rows marked missed or not measured are listed with their reasons in signoff/pending.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Rail mean at 100 uA, whole circuit, typical | at least 1.58, at most 1.75 | 1.6573 | V | tt iload=100u | 1.6573 | 1.6573 | met on the schematic |
+| Rail mean at 100 uA, whole circuit, every corner | at least 1.58, at most 1.75 | 1.6516 | V | ss_cold iload=100u | 1.6516 | 1.6635 | met on the schematic |
+| Rail mean at 10 and 200 uA | at least 1.58, at most 1.75 | 1.6495 | V | ss_cold iload=200u | 1.6495 | 1.6658 | met on the schematic |
+| Rail mean at 10 and 200 uA over the mismatch run | at least 1.58, at most 1.75 |  | V |  |  |  | not measured |
+| Rail ripple peak to peak at 200 uA | at most 50 | 27.183 | mV | ff_hot iload=200u | 10.707 | 27.183 | met on the schematic |
+| Efficiency at 100 uA and 3.3 V over whole transfers | at least 55 | 55.011 | % | tt iload=100u | 55.011 | 55.011 | met on the schematic |
+| Input current at no load and 3.3 V | at most 10 | 6.8193 | uA | tt | 6.8193 | 6.8193 | met on the schematic |
+| Lowest rail in a 10 to 200 uA load step with 20 ns edges | at least 1.52 | 1.6158 | V | ss_cold | 1.6158 | 1.6462 | met on the schematic |
+| Time from the load step until the rail is back above 1.58 V | at most 2 | 0 | us | tt | 0 | 0 | met on the schematic |
+| Shift of the rail mean for a 3.6 to 3.0 V input fall in 1 us | at most 40 | 9.6626 | mV | tt iload=10u | 8.1306 | 9.6626 | met on the schematic |
+| Time from the start of a 20 us input ramp until the rail stays within 1.58 to 1.75 V | at most 50 | 29.548 | us | ss_cold iload=200u | 19.027 | 29.548 | met on the schematic |
+| Time after the end of the input ramp until the bias current is within 10 % of its settled value | at most 5 | 0 | us | tt tramp=20u | 0 | 0 | met on the schematic |
+| Model against transistors, rail mean at 100 uA | at most 10 |  | mV |  |  |  | not measured |
+| Model efficiency at 100 uA and 3.0 V | at least 65 |  | % |  |  |  | not measured (stretch) |
+| Controller bench failures against its reference model | at most 0 |  |  |  |  |  | not measured |
+| Unknown controller outputs after reset, in Icarus | at most 0 |  |  |  |  |  | not measured |
+| Worst slack of the routed controller at the slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst slack of the routed controller at the fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| Routing and DRC violations of the routed controller | at most 0 |  |  |  |  |  | not measured |
+| Transfers fired per crossing of the fire threshold at 10 uA | at least 1, at most 1 | 1 |  | tt iload=10u | 1 | 1 | met on the schematic |
+| Transfers fired per crossing of the fire threshold at no load | at least 1, at most 1 | 3 |  | tt | 3 | 3 | missed on the schematic |
+| Rescue switch turn-ons over the measured transfers at 100 uA | at most 0 | 0 |  | tt iload=100u | 0 | 0 | met on the schematic |
+| Highest rail in a cold start from a 20 us ramp | at most 1.75 | 1.681 | V | ff_hot iload=10u | 1.6106 | 1.681 | met on the schematic |
+| Network transfers after the rail has settled in a cold start | at least 1 | 0 |  | ss_cold iload=10u | 0 | 70 | missed on the schematic |
+| Re-arm time less the fire comparator's release, worst fire at 10 uA | at least 5 | 33.348 | ns | ff_hot iload=10u | 33.348 | 66.857 | met on the schematic |
+| Rail when rst_n rises, VREF arriving 30 us after the start of the input ramp | at least 1.5 | 1.6089 | V | ss_cold iload=10u vref_rise=2u vref_start=30u | 1.6089 | 1.6219 | met on the schematic |
+| Lowest flying-capacitor node of one network | at least -0.3 | -0.23626 | V | tt | -0.23626 | -0.22528 | met on the schematic |
+| Highest flying-capacitor node of one network, above VIN | at most 0.3 | 0.13021 | V | ss_cold | 0.12679 | 0.13021 | met on the schematic |
+| Charge per transfer against 3 C_f (V_IN - 1.5 V_OUT) at the corner's C_f | at least 90 | 93.71 | % | ss_cold | 93.71 | 96.908 | met on the schematic |
+| Fire comparator delay through the divider, rail falling at 0.1 mV/ns | at most 100 | 57.14 | ns | ss_cold | 20.05 | 57.14 | met on the schematic |
+| Fire comparator recovery after a 25 mV rail step | at most 50 | 15.08 | ns | ff_hot | 14.89 | 15.08 | met on the schematic |
+| Rescue switch current with the rail at 0 V | at least 0.5, at most 2 | 0.9409 | mA | ss_cold | 0.9409 | 1.1073 | met on the schematic |
+| Rescue switch current with the rail at 1.6 V | at least 0.5, at most 2 | 0.87464 | mA | ss_cold | 0.87464 | 1.0444 | met on the schematic |
+| Input at which vin_ok rises on a slow ramp | at most 2.9 | 2.7692 | V | ss_cold | 2.5638 | 2.7692 | met on the schematic |
+| Highest vin_ok while VREF has not yet arrived | at most 0.3 | 0.058132 | V | ss_cold | 0.027254 | 0.058132 | met on the schematic |
+
+Note that the start-up time at ss_cold is met by the rescue switch alone. In that run the controller never fires after the reset release, which the row startup_fires catches and signoff/pending explains. The efficiency at 100 uA meets its limit by 0.01 %.
+
+Figures of the same run that no row holds, at tt:
+
+| Figure | 10 uA | 100 uA | 200 uA |
+|---|---|---|---|
+| Rail mean (V) | 1.660 | 1.657 | 1.654 |
+| Ripple, peak to peak (mV) | 23.1 | 20.7 | 18.6 |
+| Efficiency over whole transfers (%) | 32.7 | 55.0 | 57.1 |
+| Mean time a transfer (us) | 3.82 | 0.418 | 0.211 |
+| Fires per crossing, worst | 1 | 1 | 1 |
+| Rescue activations | 0 | 0 | 0 |
+| Re-arm margin, worst fire (ns) | 45.2 | 38.2 | 31.7 |
+
+### CPU time
+
+Each whole-circuit run is one ngspice thread. The seconds below are the wall time of each typical-corner run in the same clean-clone run on this 8-core machine, with eight runs sharing the cores, so they bound the CPU time from above. Transfers are counted from the saved fire edges. The regulation runs at tt stay within the budget of 180 s of one thread. The line-step and heavy-load start-up runs do not, which stands in signoff/pending.
+
+| Bench | Condition | Seconds | Transfers | Seconds a transfer |
+|---|---|---|---|---|
+| bias | tramp_1m | 2 | - | - |
+| bias | tramp_20u | 2 | - | - |
+| comparator | - | 28 | - | - |
+| linestep | iload_10u | 417 | 62 | 6.7 |
+| linestep | iload_200u | 399 | 68 | 5.9 |
+| loadstep | - | 117 | - | - |
+| network | - | 8 | - | - |
+| quiescent | - | 154 | 22 | 7.0 |
+| regulation | iload_100u | 155 | 25 | 6.2 |
+| regulation | iload_10u | 178 | 25 | 7.1 |
+| regulation | iload_200u | 146 | 25 | 5.9 |
+| rescue | - | 3 | - | - |
+| start | - | 21 | - | - |
+| startup | iload_10u | 96 | 12 | 8.0 |
+| startup | iload_10u_vref_rise_2u_vref_start_30u | 63 | 8 | 7.9 |
+| startup | iload_200u | 377 | 65 | 5.8 |
+
+The whole `.ci/run` took 1469 s of wall time in a fresh clone (same date, ending in SIGNOFF OPEN).
+
 
 ## Blocks
 
