@@ -139,7 +139,7 @@ The project needs the sign-off command `signoff`, ngspice 45, Yosys, the sky130A
 | cells/ | hand-written SPICE subcircuits, one block a file; mv_divider.spice is typed out by scripts/gen_divider.py |
 | rtl/ | the controller in SystemVerilog |
 | scripts/ | the Yosys script and the converter that writes build/ctrl/mv_ctrl.spice, the divider generator |
-| benches/ | ngspice decks |
+| benches/ | ngspice decks; ctrl.sp (the controller alone) is run while designing and is not in the sign-off configuration |
 | maevolt/ | the measurements that .meas cannot make (edge counts, settling), used as post-processing |
 | signoff/ | the configuration, the locked limits and the open items |
 | doc/ | the design review table and a note for each design failure met |
