@@ -20,10 +20,7 @@ Vsense vout vload 0
 Iload vload 0 pwl(0 10u {tstep} 10u {tstep+20n} 200u)
 
 * PRESETS
-.ic v(vout)={vpreset}
-+ v(xdut.xneta.t1)={vpreset} v(xdut.xneta.b1)={vpreset/2} v(xdut.xneta.t2)={vpreset/2} v(xdut.xneta.b2)=0
-+ v(xdut.xnetb.t1)={vpreset} v(xdut.xnetb.b1)={vpreset/2} v(xdut.xnetb.t2)={vpreset/2} v(xdut.xnetb.b2)=0
-+ v(xdut.xstart.latch_q)=0 v(xdut.xstart.latch_qb)={vdd} v(xdut.xstart.settle)={vdd}
+.include preset.spice
 
 .save v(vout) i(vsense) v(xdut.fire_a)
 .option klu method=gear

@@ -16,10 +16,7 @@ Rref vrefs vref 10k
 xdut vin 0 vout vref maevolt
 
 * PRESETS
-.ic v(vout)={vpreset}
-+ v(xdut.xneta.t1)={vpreset} v(xdut.xneta.b1)={vpreset/2} v(xdut.xneta.t2)={vpreset/2} v(xdut.xneta.b2)=0
-+ v(xdut.xnetb.t1)={vpreset} v(xdut.xnetb.b1)={vpreset/2} v(xdut.xnetb.t2)={vpreset/2} v(xdut.xnetb.b2)=0
-+ v(xdut.xstart.latch_q)=0 v(xdut.xstart.latch_qb)={vdd} v(xdut.xstart.settle)={vdd}
+.include preset.spice
 
 .save v(vout) v(vin) i(vsrc) v(xdut.below) v(xdut.fire_a) v(xdut.fire_b) v(xdut.rescue_on_n)
 + v(xdut.xctrl.phase) v(xdut.xctrl.tap_r)
