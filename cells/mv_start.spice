@@ -32,16 +32,14 @@ XMPV1 vref_ok vd vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.1218 
 XMNV1 vref_ok vd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * SETTLING DELAY
-* The ramp is held at vss until vref, the bias and the VIN detector are all valid, so the
-* delay also covers a vref that is still rising with vin.
+* The ramp starts once vref and the bias are valid and runs while vin is still rising to the
+* detector's threshold. Its length covers a vref that rises with vin over a 20 us ramp.
 XMPC1 clr vref_ok vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMPC2 clr bias_ok vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMPC3 clr det_ok vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNC1 clr vref_ok nc vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNC2 nc bias_ok nc2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNC3 nc2 det_ok vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNC2 nc bias_ok vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNS settle clr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCS settle vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 m=1 $ 40 fF, about 2.5 us on 25 nA
+XCS settle vss sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8 m=1 $ 120 fF, about 7 us on 25 nA: covers a vref that still rises with vin
 XMPS1 settle_n settle vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long against crowbar on the ramp
 XMNS1 settle_n settle vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPS2 settled settle_n vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -105,7 +103,6 @@ Cw_vd vd vss 2f
 Cw_vref_ok vref_ok vss 3f
 Cw_clr clr vss 2f
 Cw_nc nc vss 1f
-Cw_nc2 nc2 vss 1f
 Cw_settle settle vss 2f
 Cw_settle_n settle_n vss 2f
 Cw_settled settled vss 2f
