@@ -35,7 +35,8 @@ XMNT1 ib_start ng vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0
 
 * START-UP AND BIAS DETECTOR
 * A weak always-on pull-up holds det high at zero current, which starts the core through XMNST.
-* Once the core runs, a two-unit replica sink overpowers it and det falls.
+* Once the core runs, a two-unit replica sink overpowers it and det falls. Below about 1 V of vin
+* the pull-up is off too, so a capacitor to vin holds det up with a rising vin.
 XMPW1 w1 vss vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 0.2 uA in eight
 XMPW2 w2 vss w1 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPW3 w3 vss w2 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -46,6 +47,7 @@ XMPW7 w7 vss w6 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0
 XMPW8 det vss w7 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMND1 det ng vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica, two units
 XMND2 det ng vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCD vin det sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=1 $ 100 fF, ten times what det has to vss
 XMNST pg det vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ start kick into the pfet diode
 
 * BIAS_OK DRIVER
