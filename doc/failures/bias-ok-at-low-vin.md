@@ -10,7 +10,7 @@ The detector compares a two-unit replica of the core current with a weak always-
 
 ## Fix
 
-A 100 fF MIM capacitor from vin to det holds det up with a rising vin while the pull-up is still off, so det only falls once the replica sink, that is the core's own nfet side, conducts. The bias bench now prints ib_at_ok_pct, the current of one bias sink (its receiver on a settled supply, so that headroom does not hide it) when bias_ok rises, as a share of its settled value. It reads 3.2 % (tt), 6.2 % (ss_cold) and 1.3 % (ff_hot) on the 1 ms ramp, where bias_ok now rises at 0.93, 1.26 and 0.77 V of vin as the core starts, and 73 %, 100 % and 43 % on the 20 us ramp. The row bias_ok_started holds it at 1 % or more, against 1e-5 % before the fix.
+A 100 fF MIM capacitor from vin to det holds det up with a rising vin while the pull-up is still off, so det only falls once the replica sink, that is the core's own nfet side, conducts. The bias bench now prints ib_at_ok_pct, the current of one bias sink (its receiver on a settled supply, so that headroom does not hide it) when bias_ok rises, as a share of its settled value. It reads 3.2 % (tt), 6.2 % (ss_cold) and 1.3 % (ff_hot) on the 1 ms ramp, where bias_ok now rises at 0.93, 1.11 and 0.77 V of vin as the core starts, and 73 %, 100 % and 43 % on the 20 us ramp. The row bias_ok_started holds it at 1 % or more, against 1e-5 % before the fix.
 
 ## Run
 
