@@ -1,8 +1,9 @@
-Maevolt load step from 10 to 200 uA
+Maevolt load stepping between 10 and 200 uA
 
 .param vpreset=1.63
-.param tstep=12u
-.param tstop={tstep+3u}
+.param tfirst=5u
+.param tstop=19.5u
+.csparam tfirst={tfirst}
 
 .include ../cells/maevolt.spice
 .include ../build/ctrl/mv_ctrl.spice
@@ -15,23 +16,25 @@ Rref vrefs vref 10k
 xdut vin 0 vout vref maevolt
 
 * LOAD
-* Two or three transfers at 10 uA settle the loop before the step.
+* Three steps up to 200 uA with 20 ns edges, 2 us each, and 4 us back at 10 uA between them. The
+* first 5 us at 10 uA settle the loop from the presets.
 Vsense vout vload 0
-Iload vload 0 pwl(0 10u {tstep} 10u {tstep+20n} 200u)
+Iload vload 0 pwl(0 10u 5u 10u 5.02u 200u 7u 200u 7.02u 10u 11u 10u 11.02u 200u 13u 200u 13.02u 10u
++ 17u 10u 17.02u 200u)
 
 * PRESETS
 .include preset.spice
 
-.save v(vout) i(vsense) v(xdut.fire_a)
+.save v(vout) i(vsense) v(xdut.fire_a) v(xdut.fire_b) v(xdut.rescue_on_n)
 .option klu method=gear
 .tran 1n {tstop} 0 10n
-.meas tran vout_min_v min v(vout) from={tstep} to={tstop}
+.meas tran vout_min_v min v(vout) from={tfirst} to={tstop}
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata loadstep.dat v(vout) i(vsense)
+wrdata loadstep.dat v(vout) i(vsense) v(xdut.fire_a) v(xdut.fire_b) v(xdut.rescue_on_n)
 quit
 .endc
 .end

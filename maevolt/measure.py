@@ -109,17 +109,17 @@ def count_in(edges, start, stop):
 
 # TRANSIENTS
 
-def recovery_after(time, signal, step_time, level):
-    """Time from the step until the signal is last back above the level; 0 if it never falls below."""
+def recovery_after(time, signal, step_time, level, stop=math.inf):
+    """Time from the step until the signal is last back above the level before `stop`; 0 if it never falls below."""
     time, signal = np.asarray(time, float), np.asarray(signal, float)
-    after = time >= step_time
+    after = (time >= step_time) & (time <= stop)
     if not np.any(after):
         raise MeasureError("the run ends before the step")
     if signal[after][-1] < level:
-        raise MeasureError("the signal is still below the level at the end of the run")
+        raise MeasureError("the signal is still below the level at the end of the window")
     if np.all(signal[after] >= level):
         return 0.0
-    back = within(crossings(time, signal, level, rising=True), step_time, math.inf)
+    back = within(crossings(time, signal, level, rising=True), step_time, stop)
     return float(back[-1] - step_time)
 
 

@@ -1,7 +1,10 @@
 """Figures of the whole-circuit benches that need edge counts: python3 -m maevolt.post BENCH."""
 
+import math
 import os
 import sys
+
+import numpy as np
 
 from . import measure
 
@@ -65,14 +68,24 @@ def regulation(bench="regulation"):
 
 
 def loadstep():
-    wave = waveforms("loadstep", ["v(vout)", "i(vsense)"])
-    current = wave["i(vsense)"]
+    wave = waveforms("loadstep", ["v(vout)", "i(vsense)", "v(xdut.fire_a)", "v(xdut.fire_b)", "v(xdut.rescue_on_n)"])
+    time, vout, current = wave["time"], wave["v(vout)"], wave["i(vsense)"]
     middle = (current.min() + current.max()) / 2
-    steps = measure.crossings(wave["time"], current, middle)
-    if steps.size != 1:
-        raise measure.MeasureError(f"the load current rises {steps.size} times, not once")
-    recovery = measure.recovery_after(wave["time"], wave["v(vout)"], steps[0], 1.58)
-    return {"recovery_us": recovery * 1e6}
+    ups = measure.crossings(time, current, middle)
+    downs = measure.crossings(time, current, middle, rising=False)
+    if ups.size < 2:
+        raise measure.MeasureError(f"the load steps up {ups.size} times, not several")
+    ends = [min([*downs[downs > up], time[-1]]) for up in ups]
+    recovery = max(measure.recovery_after(time, vout, up, 1.58, end) for up, end in zip(ups, ends))
+    _, fires = fire_edges(wave)
+    fires = np.asarray(fires)
+    served = fires[fires > ups[0]]
+    if served.size < 2:
+        raise measure.MeasureError("fewer than two transfers after the first load step")
+    rescue = measure.crossings(time, wave["v(xdut.rescue_on_n)"], supply() / 2, rising=False)
+    return {"recovery_us": recovery * 1e6, "steps": ups.size,
+            "steps_mean_v": measure.mean_between(time, vout, served[0], served[-1]),
+            "rescue_after_step": measure.count_in(rescue, ups[0], math.inf)}
 
 
 def linestep():

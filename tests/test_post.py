@@ -72,12 +72,50 @@ def test_regulation_run_too_short_fails(run_folder):
         post.regulation()
 
 
-def test_loadstep_recovery(run_folder):
-    time = np.linspace(0, 10e-6, 10001)
-    current = np.where(time < 2e-6, 10e-6, 200e-6)
-    vout = np.where((time > 2e-6) & (time < 3.5e-6), 1.55, 1.62)
-    write(run_folder, "loadstep", {"time": time, "v(vout)": vout, "i(vsense)": current})
-    assert post.loadstep()["recovery_us"] == pytest.approx(1.5, abs=0.01)
+def loadstep_wave(dips, rescue_starts=()):
+    """Steps up at 2, 6 and 10 us and down at 4 and 8 us; the rail sits at 1.55 V for each given dip."""
+    time = np.linspace(0, 12e-6, 12001)
+    current = np.full_like(time, 10e-6)
+    for up in (2e-6, 6e-6, 10e-6):
+        current[(time >= up) & (time < up + 2e-6)] = 200e-6
+    vout = np.full_like(time, 1.62)
+    for up, dip in zip((2e-6, 6e-6, 10e-6), dips):
+        vout[(time > up) & (time < up + dip)] = 1.55
+    fires = np.arange(1, 12) * 1e-6 + 0.5e-6
+    return {"time": time, "v(vout)": vout, "i(vsense)": current,
+            "v(xdut.fire_a)": square(time, fires[0::2], 20e-9, 1.65),
+            "v(xdut.fire_b)": square(time, fires[1::2], 20e-9, 1.65),
+            "v(xdut.rescue_on_n)": 3.3 - square(time, rescue_starts, 100e-9, 3.3)}
+
+
+@pytest.mark.parametrize("dips", [(1.5e-6, 0.5e-6, 1.0e-6), (0.5e-6, 1.0e-6, 1.5e-6)])
+def test_loadstep_takes_the_worst_recovery(run_folder, dips):
+    write(run_folder, "loadstep", loadstep_wave(dips))
+    figures = post.loadstep()
+    assert figures["recovery_us"] == pytest.approx(1.5, abs=0.01)
+    assert figures["steps"] == 3
+    assert figures["rescue_after_step"] == 0
+    # fires from 2.5 to 11.5 us: 9 us, of which 2.5 us sit 70 mV low in either order of the dips
+    assert figures["steps_mean_v"] == pytest.approx(1.62 - 0.07 * 2.5 / 9, abs=1e-4)
+
+
+def test_loadstep_counts_rescue_only_after_the_first_step(run_folder):
+    write(run_folder, "loadstep", loadstep_wave((0.2e-6,) * 3, rescue_starts=[1e-6, 7e-6]))
+    assert post.loadstep()["rescue_after_step"] == 1
+
+
+def test_loadstep_rail_still_low_at_the_next_step_fails(run_folder):
+    write(run_folder, "loadstep", loadstep_wave((2.5e-6, 0.2e-6, 0.2e-6)))
+    with pytest.raises(measure.MeasureError, match="still below"):
+        post.loadstep()
+
+
+def test_loadstep_needs_several_steps(run_folder):
+    wave = loadstep_wave((0.2e-6,) * 3)
+    wave["i(vsense)"] = np.where(wave["time"] < 2e-6, 10e-6, 200e-6)
+    write(run_folder, "loadstep", wave)
+    with pytest.raises(measure.MeasureError, match="not several"):
+        post.loadstep()
 
 
 def test_startup_settle_and_peak(run_folder):
