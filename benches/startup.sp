@@ -13,6 +13,7 @@ Maevolt cold start from a 20 us input ramp
 * By default VREF rises with VIN, as a reference powered from the same cell does.
 Vsrc vsrc 0 pwl(0 0 {tramp} {vdd})
 Rsrc vsrc vin 1
+Vmark mark 0 pwl(0 0 {tramp+10u} 0 {tramp+10u+1n} 1)
 Vrefs vrefs 0 pwl(0 0 {vref_start+1n} 0 {vref_start+1n+vref_rise} 1.2)
 Rref vrefs vref 10k
 xdut vin 0 vout vref maevolt
@@ -20,7 +21,7 @@ xdut vin 0 vout vref maevolt
 * LOAD
 Rload vout 0 {1.65/iload}
 
-.save v(vout) v(vin) v(xdut.fire_a) v(xdut.fire_b) v(xdut.rst_n)
+.save v(vout) v(vin) v(mark) v(xdut.fire_a) v(xdut.fire_b) v(xdut.rst_n)
 .option klu method=gear
 .csparam tstop={tstop}
 .tran 1n {tstop} 0 10n
@@ -29,11 +30,10 @@ Rload vout 0 {1.65/iload}
 set wr_singlescale
 set wr_vecnames
 
-* STOP AFTER 24 TRANSFERS
-* Under a heavy load the rail settles long before the stop time, so from 30 us (10 us after a 20 us
-* ramp) the run ends once 24 more transfers have shown it regulating. A stop condition takes no
-* parameter, so the time is written out.
-stop when time > 30u
+* STOP AFTER 8 TRANSFERS
+* From 10 us after the end of the ramp the run ends once 8 more transfers have shown the rail
+* regulating. The stop time of .tran only bounds a circuit that never fires.
+stop when v(mark) > 0.5
 run
 delete all
 stop when v(xdut.fire_a) > 0.8
@@ -41,7 +41,7 @@ if time[length(time)-1] < tstop*0.999
   resume
 end
 let fires = 1
-while fires < 13
+while fires < 5
   if time[length(time)-1] > tstop*0.999
     break
   end
