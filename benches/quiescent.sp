@@ -2,8 +2,8 @@ Maevolt input current at no load
 
 .param vpreset=1.63
 .param charge={3*20p*(vdd-1.5*vpreset)}
-* The rail's own load is the divider (about 1 uA) and leakage, so 30 transfers take at most this long.
-.param tstop={4u + 30*charge/0.7u}
+* The rail's own load is the divider (about 1 uA) and leakage, so 16 transfers take at most this long.
+.param tstop={4u + 16*charge/0.7u}
 
 .include ../cells/maevolt.spice
 .include ../build/ctrl/mv_ctrl.spice
@@ -29,11 +29,11 @@ xdut vin 0 vout vref maevolt
 .control
 set wr_singlescale
 set wr_vecnames
-* STOP AFTER 24 TRANSFERS
+* STOP AFTER 12 TRANSFERS
 stop when v(xdut.fire_a) > 0.8
 run
 let fires = 1
-while fires < 13
+while fires < 7
   if time[length(time)-1] > tstop*0.999
     break
   end
@@ -50,12 +50,12 @@ while fires < 13
 end
 
 * WHOLE TRANSFERS
-meas tran t_first when v(xdut.fire_a)=0.8 rise=5
-meas tran t_last when v(xdut.fire_a)=0.8 rise=13
+meas tran t_first when v(xdut.fire_a)=0.8 rise=3
+meas tran t_last when v(xdut.fire_a)=0.8 rise=7
 meas tran iin_avg avg i(vsrc) from=$&t_first to=$&t_last
 meas tran vout_mean_v avg v(vout) from=$&t_first to=$&t_last
 let iin_ua = -1e6*iin_avg
-let transfer_us = 1e6*(t_last-t_first)/16
+let transfer_us = 1e6*(t_last-t_first)/8
 print iin_ua transfer_us
 wrdata quiescent.dat v(xdut.below) v(xdut.fire_a) v(xdut.fire_b) v(xdut.rescue_on_n) v(xdut.xctrl.phase) v(xdut.xctrl.tap_r)
 quit

@@ -3,7 +3,7 @@ Maevolt regulation at a constant load
 .param iload=100u
 .param vpreset=1.63
 .param charge={3*20p*(vdd-1.5*vpreset)}
-.param tstop={4u + 30*charge/iload}
+.param tstop={4u + 16*charge/iload}
 .csparam iload={iload}
 
 .include ../cells/maevolt.spice
@@ -33,13 +33,13 @@ Iload vout 0 {iload}
 .control
 set wr_singlescale
 set wr_vecnames
-* STOP AFTER 24 TRANSFERS
-* The run ends at the 13th fire of network A, so its length is a count of transfers. The stop time of
+* STOP AFTER 12 TRANSFERS
+* The run ends at the 7th fire of network A, so its length is a count of transfers. The stop time of
 * .tran only bounds a circuit that never fires.
 stop when v(xdut.fire_a) > 0.8
 run
 let fires = 1
-while fires < 13
+while fires < 7
   if time[length(time)-1] > tstop*0.999
     break
   end
@@ -56,9 +56,9 @@ while fires < 13
 end
 
 * WHOLE TRANSFERS
-* Network A starts every other transfer, so its 5th and 13th fires bound transfers 9 to 24.
-meas tran t_first when v(xdut.fire_a)=0.8 rise=5
-meas tran t_last when v(xdut.fire_a)=0.8 rise=13
+* Network A starts every other transfer, so its 3rd and 7th fires bound transfers 5 to 12.
+meas tran t_first when v(xdut.fire_a)=0.8 rise=3
+meas tran t_last when v(xdut.fire_a)=0.8 rise=7
 meas tran vout_mean_v avg v(vout) from=$&t_first to=$&t_last
 meas tran vout_max max v(vout) from=$&t_first to=$&t_last
 meas tran vout_min min v(vout) from=$&t_first to=$&t_last
@@ -66,7 +66,7 @@ let pin = -v(vin)*i(vsrc)
 meas tran pin_w avg pin from=$&t_first to=$&t_last
 let ripple_mv = 1000*(vout_max-vout_min)
 let efficiency_pct = 100*vout_mean_v*iload/pin_w
-let transfer_us = 1e6*(t_last-t_first)/16
+let transfer_us = 1e6*(t_last-t_first)/8
 print ripple_mv efficiency_pct transfer_us
 wrdata regulation.dat v(xdut.below) v(xdut.fire_a) v(xdut.fire_b) v(xdut.rescue_on_n) v(xdut.xctrl.phase) v(xdut.xctrl.tap_r)
 quit

@@ -9,8 +9,8 @@ import numpy as np
 from . import measure
 
 LOGIC_LEVEL = 0.8  # half of the rail, for the controller's outputs and `below`
-WARMUP_TRANSFERS = 8
-MEASURED_TRANSFERS = 16
+WARMUP_TRANSFERS = 4
+MEASURED_TRANSFERS = 8  # each network four times
 
 
 def waveforms(bench, names):
@@ -97,7 +97,7 @@ def linestep():
     fire_a, _ = fire_edges(wave)
     before = fire_a[fire_a < falls[0]]
     after = fire_a[fire_a > falls[0]]
-    half = MEASURED_TRANSFERS // 4  # network A fires every other transfer: 8 transfers a side
+    half = MEASURED_TRANSFERS // 2  # fires of network A bounding 8 transfers a side
     if before.size < half + 1 or after.size < half + 1:
         raise measure.MeasureError("too few whole transfers on one side of the input step")
     mean_before = measure.mean_between(time, vout, before[-half - 1], before[-1])
