@@ -39,7 +39,7 @@ XMPC2 clr bias_ok vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 nf=1 ad=0.24
 XMNC1 clr vref_ok nc vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNC2 nc bias_ok vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNS settle clr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCS settle vss sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8 m=1 $ 120 fF, about 7 us on 25 nA: covers a vref that still rises with vin
+XCS settle vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 m=1 $ 240 fF, 11 us at ff: vref_ok trips at 0.7 V there, 8.4 us before the end of a 20 us ramp
 XMPS1 settle_n settle vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long against crowbar on the ramp
 XMNS1 settle_n settle vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPS2 settled settle_n vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -85,3 +85,67 @@ A second reading of the plan and the specification raised two more cases. Both h
        margin is measured on every regulation run.
      - Row ``rearm_margin`` at every corner. The whole-circuit ripple run at ff, 85 C, 3.6 V with high
        resistance and low capacitance was run once outside CI (ripple 27.2 mV, re-arm margin 31.8 ns, `signoff sim` of the regulation bench at 200 uA on a scratch corner).
+
+The first landing was then run over corners, mismatch and cases outside CI. Each finding below was
+seen in a run of the landed design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 24 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR10
+     - Thresholds invert under mismatch. In 30 samples at tt of the reference path alone (rail ramped
+       at 5 mV/us) the fire threshold had 28.5 mV rms at the rail and the rescue threshold 37 mV rms,
+       and the 50 mV separation was negative in 5 of 28 samples. In sample 5 of the mismatch run
+       `below` never rises and the rescue switch cycles at about 3.5 MHz.
+     - blocker
+     - The offset-setting devices of both comparators are sized from a mismatch budget, and the
+       thresholds are placed so that the fire threshold holds 1.58 to 1.75 V at 4.5 sigma and the
+       separation holds 5 sigma of the difference of the two offsets. No trim. See the thresholds note.
+     - Rows on the thresholds bench (forced rail, 30 samples at tt) and ``vout_mean_mismatch``.
+   * - DR11
+     - The controller locks up. The toggle register was clocked by `go`, and only its own toggle ended
+       `go`. A missed edge (seen at ss_cold after a cold start, and 0.8 us after a 10 to 200 uA load
+       step) left `go` high for good and the rescue switch held the rail near 1.60 V. The kit cells'
+       SPICE has no junction areas or wiring, so their internal nodes hold too little charge for the
+       step control to see.
+     - blocker
+     - Every kit cell of the controller is simulated with its extracted capacitance. The loop is built
+       so that no state waits for an edge that cannot come: the fire window ends by itself, and a
+       missed or runt edge costs at most one re-arm time. The controller uses sky130_fd_sc_hd cells only.
+     - The controller bench at every corner (`below` held high through the reset release, a `below`
+       pulse on the re-arm edge), rows ``loadsteps_mean`` and ``loadsteps_rescue`` at every corner,
+       ``startup_fires``, and the step-control rerun of two benches recorded in the step-control note.
+   * - DR12
+     - The no-load figure came from wrong logic. The quiescent bench ran at 50 ns steps, at which the
+       register flipped without a clock, so 6.82 uA counted false transfers.
+     - major
+     - The quiescent bench runs under the step control of DR11 with the new controller.
+     - Rows ``quiescent`` and ``quiescent_fires`` at tt.
+   * - DR13
+     - Efficiency had no margin: 55.01 % at 100 uA on the schematic, 54.71 % with the kit cells'
+       extracted capacitance. The controller drew 11.7 uA from the rail (8.1 pJ a transfer, mostly the
+       MIM loads of the delay chain) and the rescue comparator 2.0 uA.
+     - major
+     - The controller is rebuilt from kit cells without MIM loads, and the rescue comparator has its
+       own cell at 1.5 uA. The energy per transfer is split in the README.
+     - Row ``efficiency`` at tt on the extracted network, against our own bar of 57 %.
+   * - DR14
+     - CI took about 196 CPU-minutes, with line-step runs near 400 s and the 200 uA start-up at 377 s.
+     - major
+     - Whole-circuit benches stop on counts of 4 warm-up and 8 measured transfers, each network firing
+       four times, and the line step measures 8 transfers a side.
+     - The README lists each bench's CPU time and the CPU-minutes and wall time of CI.
+   * - DR15
+     - With VREF rising with VIN over a 20 us ramp at ff_hot, the VREF detector tripped at 0.70 V and
+       the settling delay (5.4 us) ended while VREF was still rising. The rescue threshold follows
+       VREF, so the start latch set and rst_n rose with the rail at 1.18 V.
+     - major
+     - The settling capacitor of mv_start is 240 fF, which gives 10.6 us at ff_hot and 13.8 us at
+       ss_cold, so VREF has finished its ramp before `vin_ok` rises.
+     - Row ``startup_vref_ramp`` (rail at least 1.5 V when rst_n rises) at every corner.
