@@ -8,7 +8,7 @@ CORNERS := $(shell python3 -c "import tomllib; print(' '.join(c['name'] for c in
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CTRL_NETLIST := build/ctrl/mv_ctrl.spice
 
-.PHONY: run sim names rtl test pytest signoff clean
+.PHONY: run sim names rtl test pytest signoff crossings clean
 
 # MAIN JOB
 run: BENCH = regulation
@@ -42,5 +42,11 @@ signoff: rtl
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 
+# RECORDS OUTSIDE CI
+# Block benches at the crossings of the specification's ranges, recorded in doc/crossings.md.
+JOBS ?= 2
+crossings: rtl
+	python3 scripts/crossings.py $(JOBS) | tee build/crossings.md
+
 clean:
-	rm -rf build/ctrl build/signoff
+	rm -rf build/ctrl build/signoff build/crossings build/crossings.md

@@ -5,6 +5,7 @@ Maevolt cold start from a 20 us input ramp
 .param vref_start=0
 .param vref_rise={tramp}
 .param tstop={tramp+40u}
+.param tmax=10n
 
 .include ../cells/maevolt.spice
 .include ../build/ctrl/mv_ctrl.spice
@@ -13,7 +14,7 @@ Maevolt cold start from a 20 us input ramp
 * By default VREF rises with VIN, as a reference powered from the same cell does.
 Vsrc vsrc 0 pwl(0 0 {tramp} {vdd})
 Rsrc vsrc vin 1
-Vmark mark 0 pwl(0 0 {tramp+10u} 0 {tramp+10u+1n} 1)
+Vmark mark 0 pwl(0 0 {tramp} 0 {tramp+1n} 1)
 Vrefs vrefs 0 pwl(0 0 {vref_start+1n} 0 {vref_start+1n+vref_rise} 1.2)
 Rref vrefs vref 10k
 xdut vin 0 vout vref maevolt
@@ -24,18 +25,23 @@ Rload vout 0 {1.65/iload}
 .save v(vout) v(vin) v(mark) v(xdut.fire_a) v(xdut.fire_b) v(xdut.rst_n)
 .option klu method=gear
 .csparam tstop={tstop}
-.tran 1n {tstop} 0 10n
+.tran 1n {tstop} 0 {tmax}
 
 .control
 set wr_singlescale
 set wr_vecnames
 
 * STOP AFTER 8 TRANSFERS
-* From 10 us after the end of the ramp the run ends once 8 more transfers have shown the rail
-* regulating. The stop time of .tran only bounds a circuit that never fires.
+* From the end of the ramp and the reset release, whichever is later, the run ends once 8 more
+* transfers have shown the rail regulating. The stop time of .tran only bounds a circuit that never fires.
 stop when v(mark) > 0.5
 run
 delete all
+if v(xdut.rst_n)[length(time)-1] < 0.8
+  stop when v(xdut.rst_n) > 0.8
+  resume
+  delete all
+end
 stop when v(xdut.fire_a) > 0.8
 if time[length(time)-1] < tstop*0.999
   resume
