@@ -46,7 +46,7 @@ signoff: rtl
 # Block benches at the crossings of the specification's ranges, recorded in doc/crossings.md.
 JOBS ?= 2
 crossings: rtl
-	python3 scripts/crossings.py $(JOBS) | tee build/crossings.md
+	@mkdir -p build; status=0; python3 scripts/crossings.py $(JOBS) > build/crossings.md || status=$$?; cat build/crossings.md; exit $$status
 
 clean:
 	rm -rf build/ctrl build/signoff build/crossings build/crossings.md
