@@ -4,18 +4,26 @@ Maevolt cold start from a 20 us input ramp
 .param tramp=20u
 .param vref_start=0
 .param vref_rise={tramp}
-.param tstop={tramp+40u}
+.param vref0=0
+.param vfrom=0
+.param tend={tramp*(1-vfrom/vdd)}
+.param tstop={tend+40u}
+.param tmark={tend}
 .param tmax=10n
 
 .include ../cells/maevolt.spice
 .include ../build/ctrl/mv_ctrl.spice
 
 * SOURCES
-* By default VREF rises with VIN, as a reference powered from the same cell does.
-Vsrc vsrc 0 pwl(0 0 {tramp} {vdd})
+* By default VREF rises with VIN, as a reference powered from the same cell does. A slow ramp starts
+* at vfrom from its operating point, because below the detectors' thresholds the circuit follows
+* such a ramp at DC, and the steps of 10 ns would otherwise be spent on that part. Such a run can
+* end 8 transfers after the reset release (tmark early), since the rest of the ramp is a line change
+* far slower than the line-step bench's.
+Vsrc vsrc 0 pwl(0 {vfrom} {tend} {vdd})
 Rsrc vsrc vin 1
-Vmark mark 0 pwl(0 0 {tramp} 0 {tramp+1n} 1)
-Vrefs vrefs 0 pwl(0 0 {vref_start+1n} 0 {vref_start+1n+vref_rise} 1.2)
+Vmark mark 0 pwl(0 0 {tmark} 0 {tmark+1n} 1)
+Vrefs vrefs 0 pwl(0 {vref0} {vref_start+1n} {vref0} {vref_start+1n+vref_rise} 1.2)
 Rref vrefs vref 10k
 xdut vin 0 vout vref maevolt
 
@@ -32,7 +40,7 @@ set wr_singlescale
 set wr_vecnames
 
 * STOP AFTER 8 TRANSFERS
-* From the end of the ramp and the reset release, whichever is later, the run ends once 8 more
+* From the mark (the end of the ramp by default) and the reset release, whichever is later, the run ends once 8 more
 * transfers have shown the rail regulating. The stop time of .tran only bounds a circuit that never fires.
 stop when v(mark) > 0.5
 run
