@@ -7,8 +7,10 @@ BENCHES := $(shell python3 -c "import tomllib; print(' '.join(b['name'] for b in
 CORNERS := $(shell python3 -c "import tomllib; print(' '.join(c['name'] for c in tomllib.load(open('signoff/maevolt.limits.toml', 'rb'))['corner']))")
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CTRL_NETLIST := build/ctrl/mv_ctrl.spice
+NETWORK_GDS := build/layout/mv_network.gds
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: run sim names rtl test pytest signoff clean
+.PHONY: run sim names rtl layout test pytest signoff clean
 
 # MAIN JOB
 run: BENCH = regulation
@@ -28,13 +30,23 @@ rtl: $(CTRL_NETLIST)
 $(CTRL_NETLIST): rtl/mv_ctrl.sv scripts/synth_ctrl.tcl scripts/ctrl_netlist.py
 	python3 scripts/ctrl_netlist.py
 
+# DRAWN NETWORK
+layout: $(NETWORK_GDS)
+
+$(NETWORK_GDS): layout/mv_network.tcl layout/draw.tcl
+	mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/mv_network.tcl \
+	  < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/magic.log; echo "no $@" >&2; exit 1; }
+
 # TESTS AS CI RUNS THEM
 test: pytest signoff
 
 pytest:
 	python3 -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
@@ -43,4 +55,4 @@ signoff: rtl
 	exit $$status
 
 clean:
-	rm -rf build/ctrl build/signoff
+	rm -rf build/ctrl build/layout build/signoff

@@ -13,8 +13,4 @@ XMN2 latch in_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1
 * OUTPUT BUFFER
 XMPO out latch_n vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNO out latch_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-Cw_in_n in_n vss 3f
-Cw_latch latch vss 3f
-Cw_latch_n latch_n vss 3f
 .ends mv_level_shifter

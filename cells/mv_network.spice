@@ -28,19 +28,4 @@ XS7 b2 g67 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd
 * FLYING CAPACITORS
 XC1 t1 b1 sky130_fd_pr__cap_mim_m3_1 w=24.85 l=19.85 m=20 $ 20 units of 1 pF
 XC2 t2 b2 sky130_fd_pr__cap_mim_m3_1 w=24.85 l=19.85 m=20
-
-* The kit's MIM model has no bottom plate parasitic, so each b node carries an estimate of it.
-Cw_b1 b1 vss 200f
-Cw_b2 b2 vss 200f
-Cw_t1 t1 vss 45f $ with the S5 well
-Cw_t2 t2 vss 30f
-Cw_fire_hv fire_hv vss 5f
-Cw_g12 g12 vss 20f
-Cw_g34 g34 vss 20f
-Cw_g5 g5 vss 10f
-Cw_g67 g67 vss 10f
-Cw_d12 d12 vss 3f
-Cw_d34 d34 vss 3f
-Cw_d5 d5 vss 3f
-Cw_d67 d67 vss 3f
 .ends mv_network

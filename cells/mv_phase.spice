@@ -36,13 +36,4 @@ XMPF1 d5 request2 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as
 XMPF2 d5 g67 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNF1 d5 request2 stack_f vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNF2 stack_f g67 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-Cw_request2 request2 vss 8f
-Cw_stack_a stack_a vss 2f
-Cw_g5_n g5_n vss 3f
-Cw_stack_c1 stack_c1 vss 2f
-Cw_stack_c2 stack_c2 vss 2f
-Cw_stack_e1 stack_e1 vss 2f
-Cw_stack_e2 stack_e2 vss 2f
-Cw_stack_f stack_f vss 2f
 .ends mv_phase

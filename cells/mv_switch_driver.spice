@@ -6,8 +6,6 @@ XMP2 n2 n1 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 nf=1 ad=0.87 as=0.87 p
 XMN2 n2 n1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMP3 out n2 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ slow turn-off returns channel charge to vin
 XMN3 out n2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Cw_n1 n1 vss 3f
-Cw_n2 n2 vss 5f
 .ends mv_switch_driver_s12
 
 * S3 AND S4
@@ -18,8 +16,6 @@ XMP2 n2 n1 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 p
 XMN2 n2 n1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP3 out n2 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 XMN3 out n2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Cw_n1 n1 vss 3f
-Cw_n2 n2 vss 5f
 .ends mv_switch_driver_s34
 
 * S5, NON-INVERTING
@@ -28,7 +24,6 @@ XMP1 n1 in vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 p
 XMN1 n1 in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMP2 out n1 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN2 out n1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Cw_n1 n1 vss 3f
 .ends mv_switch_driver_s5
 
 * S6 AND S7, SLOW FALLING EDGE
