@@ -9,8 +9,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CTRL_NETLIST := build/ctrl/mv_ctrl.spice
 NETWORK_GDS := build/layout/mv_network.gds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+NETWORK_PNG := doc/mv_network_layout.png
+PYTHON_EXE ?= python3
 
-.PHONY: run sim names rtl layout test pytest signoff clean
+.PHONY: run sim names rtl layout layout-png test pytest signoff clean
 
 # MAIN JOB
 run: BENCH = regulation
@@ -39,6 +41,10 @@ $(NETWORK_GDS): layout/mv_network.tcl layout/draw.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/mv_network.tcl \
 	  < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/magic.log; echo "no $@" >&2; exit 1; }
+
+# The picture in doc/ is committed, so it is remade only on request.
+layout-png: $(NETWORK_GDS) scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $(NETWORK_GDS) $(NETWORK_PNG)
 
 # TESTS AS CI RUNS THEM
 test: pytest signoff
