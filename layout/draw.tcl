@@ -215,8 +215,8 @@ proc rail {y x0 x1} {
 # or its tap, where a metal4 riser takes the net to the other bands. The shapes are kept so that the
 # layout can refuse a channel whose nets touch.
 
-proc channel {tracks bottom top} {
-    global pins metal2_shapes metal3_shapes lane_names
+proc channel {tracks bottom top lanes} {
+    global pins metal2_shapes metal3_shapes
     set reach [dict create]
     if {[info exists ::env(LAYOUT_PINS)]} {
         puts "PINS $pins"
@@ -260,7 +260,7 @@ proc channel {tracks bottom top} {
         }
         set x0 [tcl::mathfunc::min {*}$xs]
         set x1 [tcl::mathfunc::max {*}$xs]
-        if {[lsearch -exact $lane_names $net] >= 0} {
+        if {$net in $lanes} {
             track $net $y_track $x0
             set x1 [lane_x $net]
         } else {

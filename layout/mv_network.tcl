@@ -328,7 +328,7 @@ proc track_positions {tracks first} {
     return $positions
 }
 
-proc band {lower_face lower_rail lower_entries upper_entries tracks} {
+proc band {lower_face lower_rail lower_entries upper_entries tracks lanes} {
     global x_start
     set first [expr {$lower_rail + [row_reach $lower_entries] + 0.49}]
     set last [expr {$first + 0.7 * ([track_count $tracks] - 1)}]
@@ -336,20 +336,22 @@ proc band {lower_face lower_rail lower_entries upper_entries tracks} {
     set upper_face [expr {$lower_face eq "up" ? "down" : "up"}]
     set lower [logic_row $lower_face $lower_rail $x_start $lower_entries]
     set upper [logic_row $upper_face $upper_rail $x_start $upper_entries]
-    channel [track_positions $tracks $first] [expr {$first - 0.01}] [expr {$last + 0.01}]
+    channel [track_positions $tracks $first] [expr {$first - 0.01}] [expr {$last + 0.01}] $lanes
     return [list $upper_rail $lower $upper]
 }
 
 # METAL4 RISERS BETWEEN BANDS
+# Only the driver band joins the gate lanes. The risers carry the gate nets on to the other bands,
+# so each lane stops at the drivers and its length adds little to the gate load.
 set taps [dict create d34 143.2 g67 148.9 d67 151.6 d5 153.0 request2 155.0 g34 156.9 g5_n 158.0 \
     g5 159.2 d12 160.4 g12 165.9]
 
 set vss_d 109.8
-lassign [band up $vss_d $band_d_n $band_d_p $tracks_d] vin_d row_d_n row_d_p
+lassign [band up $vss_d $band_d_n $band_d_p $tracks_d {g12 g34 g67 g5}] vin_d row_d_n row_d_p
 set vin_b [expr {$vin_d + 1.2}]
-lassign [band up $vin_b $band_b_p $band_b_n $tracks_b] vss_b row_b_p row_b_n
+lassign [band up $vin_b $band_b_p $band_b_n $tracks_b {}] vss_b row_b_p row_b_n
 set vss_a [expr {$vss_b + 1.2}]
-lassign [band up $vss_a $band_a_n $band_a_p $tracks_a] vin_a row_a_n row_a_p
+lassign [band up $vss_a $band_a_n $band_a_p $tracks_a {fire run}] vin_a row_a_n row_a_p
 
 risers
 
