@@ -67,14 +67,16 @@ The capacitances that matter are those of the flying-capacitor plates and of the
 |---|---|---|---|
 | b1, b2 | 1157.8, 1157.5 | 957.6 to t1 or t2, 165 and 170 to vss | 200 |
 | t1, t2 (apart from b1, b2) | 66.2, 57.6 | vss, vin, each other | 45, 30 |
-| g34 | 70.2 | 19.6 to vout, 11.9 to g67, 11.2 to vss | 20 |
+| g34 | 70.2 | 19.6 to vout, 10.6 to g67, 8.9 to vss | 20 |
 | g12 | 44.3 | vin, vss, g34 | 20 |
-| g67 | 43.5 | g34, vss | 10 |
+| g67 | 43.5 | vss, g34 | 10 |
 | g5 | 23.0 | vss | 10 |
-| d12, d34, d5, d67 | 12.6 to 14.1 | risers and tracks | 3 |
+| d12, d34, d5, d67 | 12.6 to 14.1 | the first driver stage, vss | 3 |
 | request2 | 17.3 | vss, phase logic | 8 |
 
-The 957.6 fF between each pair of plates is mostly an artefact of the kit's Magic rules. They keep the MIM top plate on its own plane, so the unit's metal4 over the top plate is extracted as coupling to the metal3 bottom plate, beside the kit's MIM device that already models that area. One unit extracted alone gives 43.8 fF of it, and a bare metal4 plate of the unit's size over metal3 gives 46.9 fF. The 20 units account for 876 fF and the bridges for the rest. This adds about 4.8 % to C_f in every simulation of the extracted netlist, which raises network_charge. Without these capacitors network_charge reads 94.39 % at tt and 91.88 % at ss_cold (run folder attrib2). The sign-off extraction is not ours to change, so the rows are judged with them.
+Much of the gate wiring lies inside the generated devices. A 10-finger S3 extracted alone has 7.8 fF between its poly fingers and its source and drain stripes, about half on each side, so the lanes and tracks can only trim the rest.
+
+The 957.6 fF between each pair of plates is mostly an artefact of the kit's Magic rules. They keep the MIM top plate on its own plane, so the unit's metal4 over the top plate is extracted as coupling to the metal3 bottom plate, beside the kit's MIM device that already models that area. One unit extracted alone gives 43.8 fF of it (run folder mim), and a bare metal4 plate of the unit's size over metal3 gives 46.9 fF. The 20 units account for 876 fF and the bridges for the rest. This adds about 4.8 % to C_f in every simulation of the extracted netlist, which raises network_charge. Without these capacitors network_charge reads 94.39 % at tt and 91.88 % at ss_cold (run folder attrib2). The sign-off extraction is not ours to change, so the rows are judged with them.
 
 ## Energy on the whole circuit
 
