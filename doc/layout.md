@@ -93,6 +93,13 @@ The whole circuit was run with the extracted network in both instances and with 
 
 CPU times on this shared machine vary with its load. An earlier extracted run, beside the schematic run, took 284 s.
 
+Two more whole-circuit cases on the extracted network keep their rows:
+
+| Case (run folder) | Rail mean (V) | Ripple (mV) | Re-arm margin (ns) | CPU (s) |
+|---|---|---|---|---|
+| ss_cold, 200 uA (reg_ss_200u) | 1.6495 | 11.98 | 16.6 | 205 |
+| ff_hot, 10 uA (reg_ff_10u) | 1.6662 | 31.41 | 29.8 | 226 |
+
 The schematic no longer carries wire loads, so it reads higher than the 55.01 % of the schematic with estimated loads. The extracted network misses the efficiency row (55 %) by 0.9 points. Reaching 57 % at 100 uA needs 15.6 uW less input power, which is about 6.8 pJ a transfer at 2.3 M transfers/s.
 
 To find where the extra energy goes, we ran the network bench at tt on copies of the extracted netlist with groups of wiring capacitors left out (run folder attrib2). The clean measure is the input charge beyond two thirds of the output charge, qin_pc - 2/3 dq_pc, since an ideal 3:2 network draws exactly that much. The bench's own qin_drive_pc is not used here, because it takes the flying-capacitor charge at the nominal C_f and so books the overlap artefact above as drive.
