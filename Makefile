@@ -7,8 +7,12 @@ BENCHES := $(shell python3 -c "import tomllib; print(' '.join(b['name'] for b in
 CORNERS := $(shell python3 -c "import tomllib; print(' '.join(c['name'] for c in tomllib.load(open('signoff/maevolt.limits.toml', 'rb'))['corner']))")
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CTRL_NETLIST := build/ctrl/mv_ctrl.spice
+NETWORK_GDS := build/layout/mv_network.gds
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+NETWORK_PNG := doc/mv_network_layout.png
+PYTHON_EXE ?= python3
 
-.PHONY: run sim names rtl test pytest signoff crossings clean
+.PHONY: run sim names rtl layout layout-png test pytest signoff crossings clean
 
 # MAIN JOB
 run: BENCH = regulation
@@ -28,13 +32,27 @@ rtl: $(CTRL_NETLIST)
 $(CTRL_NETLIST): rtl/mv_ctrl.sv scripts/synth_ctrl.tcl scripts/ctrl_netlist.py
 	python3 scripts/ctrl_netlist.py
 
+# DRAWN NETWORK
+layout: $(NETWORK_GDS)
+
+$(NETWORK_GDS): layout/mv_network.tcl layout/draw.tcl
+	mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/mv_network.tcl \
+	  < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/magic.log; echo "no $@" >&2; exit 1; }
+
+# The picture in doc/ is committed, so it is remade only on request.
+layout-png: $(NETWORK_GDS) scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $(NETWORK_GDS) $(NETWORK_PNG)
+
 # TESTS AS CI RUNS THEM
 test: pytest signoff
 
 pytest:
 	python3 -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
@@ -45,8 +63,8 @@ signoff: rtl
 # RECORDS OUTSIDE CI
 # Block benches at the crossings of the specification's ranges, recorded in doc/crossings.md.
 JOBS ?= 2
-crossings: rtl
+crossings: rtl layout
 	@mkdir -p build; status=0; python3 scripts/crossings.py $(JOBS) > build/crossings.md || status=$$?; cat build/crossings.md; exit $$status
 
 clean:
-	rm -rf build/ctrl build/signoff build/crossings build/crossings.md
+	rm -rf build/ctrl build/layout build/signoff build/crossings build/crossings.md
