@@ -21,7 +21,7 @@ Crail vout 0 100p
 xbias vin 0 ib_fire ib_rescue ib_rescue_sw ib_start bias_ok mv_bias
 xdiv vout 0 tap_fire tap_rescue mv_divider
 xcmpf vin vout 0 vref tap_fire ib_fire below_hv below mv_comparator
-xcmpr vin vout 0 vref tap_rescue ib_rescue low_hv low_lv mv_comparator
+xcmpr vin 0 vref tap_rescue ib_rescue low_hv mv_rescue_comparator
 
 * LOADS
 * `below` drives one input of the controller, low_hv the start block. The rescue switch's bias
@@ -39,7 +39,6 @@ Cw_bias_ok bias_ok 0 10f
 Cw_below_hv below_hv 0 5f
 Cw_below below 0 20f
 Cw_low_hv low_hv 0 20f
-Cw_low_lv low_lv 0 5f
 Cw_vin_ok vin_ok 0 10f
 Cw_run run 0 60f
 Cw_rescue_on_n rescue_on_n 0 30f

@@ -6,7 +6,7 @@ xdiv vout vss tap_fire tap_rescue mv_divider
 
 * COMPARATORS
 xcmpf vin vout vss vref tap_fire ib_fire below_hv below mv_comparator
-xcmpr vin vout vss vref tap_rescue ib_rescue low_hv low_lv mv_comparator
+xcmpr vin vss vref tap_rescue ib_rescue low_hv mv_rescue_comparator
 
 * START-UP AND CONTROL
 xstart vin vout vss vref ib_start bias_ok low_hv vin_ok run rescue_on_n rst_n mv_start
@@ -32,7 +32,6 @@ Cw_bias_ok bias_ok vss 10f
 Cw_below_hv below_hv vss 5f
 Cw_below below vss 20f
 Cw_low_hv low_hv vss 20f
-Cw_low_lv low_lv vss 5f
 Cw_vin_ok vin_ok vss 10f
 Cw_run run vss 60f
 Cw_rescue_on_n rescue_on_n vss 30f

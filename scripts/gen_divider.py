@@ -4,15 +4,15 @@
 import sys
 from pathlib import Path
 
-UNITS = 44
-TAPS = {32: "tap_fire", 33: "tap_rescue"}
+UNITS = 66
+TAPS = {48: "tap_fire", 50: "tap_rescue"}
 UNIT_W = 0.35
-UNIT_L = 36.6  # 37.4 kOhm at tt, 1.0 uA through 44 units at 1.65 V
+UNIT_L = 24.1  # about 25 kOhm at tt, 1.0 uA through 66 units at 1.65 V
 
 # MIM plates in um, (w, l) for the cap from vout and the cap to vss at each tap
 COMPENSATION = {
-    "tap_fire": ((24, 25), (16, 12.6)),
-    "tap_rescue": ((24, 25), (14, 12.65)),
+    "tap_fire": ((24, 25), (16, 11.65)),
+    "tap_rescue": ((24, 25), (14, 11)),
 }
 
 
