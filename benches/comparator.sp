@@ -43,11 +43,24 @@ let offset_mv = (v_trip - 1.65)*1e3
 print delay_ns recovery_ns iq_ua offset_mv
 
 * LOWEST WORKING SUPPLY
-* The rail sits 5 mV under the threshold, so out_hv must stay high as vin falls.
-alter VRAMP dc = 1.645
+* The rail sits 10 mV under and then 10 mV over the threshold as vin falls, and the highest vin
+* at which out_hv reads wrong in either sweep is printed. A comparator that reads right down to
+* the end of the sweep prints 1.8 V.
+alter VRAMP dc = 1.64
 dc VIN 3.6 1.8 -0.01
-let hvn2 = v(out_hv)/v(vin)
-meas dc vin_min_v find v(vin) when hvn2=0.5 fall=1
+let wrong = (v(out_hv) lt 0.5*v(vin)) * v(vin)
+let vin_wrong = vecmax(wrong)
+set vin_wrong_under = $&vin_wrong
+alter VRAMP dc = 1.66
+dc VIN 3.6 1.8 -0.01
+let wrong = (v(out_hv) gt 0.5*v(vin)) * v(vin)
+let vin_min_v = vecmax(wrong)
+if vin_min_v < $vin_wrong_under
+  let vin_min_v = $vin_wrong_under
+end
+if vin_min_v < 1.8
+  let vin_min_v = 1.8
+end
 print vin_min_v
 .endc
 .end
