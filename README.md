@@ -2,15 +2,15 @@
 
 Maevolt is a clockless 2/3 step-down switched-capacitor converter in SKY130, drawn at transistor level. It holds a 1.65 V always-on rail for a microcontroller at 0 to 200 uA from a 3.0 to 3.6 V cell.
 
-Two identical flying-capacitor networks rest in their series phase between the rail and ground. A continuous-time comparator watches the divided rail. While the rail is below 1.650 V the controller fires the networks in turn, each for one transfer pulse T_p, and disarms itself for T_r = 3 T_p after every fire. There is no oscillator: at light load each crossing of the threshold fires exactly one transfer, and at heavy load the transfers run back to back at one per T_r. A second comparator at 1.600 V turns on a PMOS rescue switch from the input, limited to about 1 mA, which catches overload and brings the rail up from cold. The controller is held in reset until the rail first crosses 1.600 V.
+Two identical flying-capacitor networks rest in their series phase between the rail and ground. A continuous-time comparator watches the divided rail. While the rail is below 1.650 V the controller fires the networks in turn, each for one transfer pulse T_p, and disarms itself for T_r = 3 T_p after every fire. There is no oscillator: at light load each crossing of the threshold fires exactly one transfer, and at heavy load the transfers run back to back at one per T_r. A second comparator at 1.584 V turns on a PMOS rescue switch from the input, limited to about 1 mA, which catches overload and brings the rail up from cold. The controller is held in reset until the rail first crosses 1.584 V. Both thresholds are set from a mismatch budget, kept in the note on thresholds under mismatch in doc/, since the comparators have no trim.
 
 ## Block diagram
 
 ```
  VIN ─┬────────────┬──────────────┬─────────────────┬──────────────┐
       │            │              │                 │              │
-   mv_bias ──ib──► mv_comparator  mv_comparator    mv_network A/B  mv_rescue
-      │ bias_ok    (fire)         (rescue)          ▲ fire_a/_b    ▲ rescue_on_n
+   mv_bias ──ib──► mv_comparator  mv_rescue_       mv_network A/B  mv_rescue
+      │ bias_ok    (fire)         comparator        ▲ fire_a/_b    ▲ rescue_on_n
       ▼              │ below        │ low_hv          │ run          │
    mv_start ◄────────┼──────────────┘                 │              │
       │ vin_ok, run, rescue_on_n, rst_n               │              │
@@ -110,8 +110,9 @@ The whole `.ci/run` took 1469 s of wall time in a fresh clone (same date, ending
 |---|---|---|
 | mv_network | VIN, VOUT | level shifter, phase order, switch drivers, S1 to S7, two 20 pF flying capacitors |
 | mv_rescue | VIN | current-limited PMOS mirror output, about 1 mA |
-| mv_comparator | VIN, VOUT | PMOS-input continuous-time comparator with a copy of its output on VOUT |
-| mv_divider | VOUT | 44 res_high_po units, taps at 32/44 and 33/44, MIM-compensated |
+| mv_comparator | VIN, VOUT | fire comparator, PMOS input, with a copy of its output on VOUT, about 1.7 uA |
+| mv_rescue_comparator | VIN | rescue comparator, PMOS input, output on VIN only, within 1.5 uA |
+| mv_divider | VOUT | 66 res_high_po units, taps at 48/66 and 50/66, MIM-compensated |
 | mv_bias | VIN | beta multiplier with res_high_po and start-up |
 | mv_start | VIN, VOUT | VIN and VREF detectors, settling delay, start latch, rescue enable, rst_n down-shifter |
 | mv_outcap | none | 2 nF of cap_mim_m3_1 |
