@@ -10,7 +10,7 @@ At 9.95 us the controller's register fell from 1 to 0 within one step, with `bel
 
 ## Fix
 
-None in the comparators. The row stays listed in signoff/pending until the whole-circuit benches use a step control under which the register is exact, which the controller's own work covers.
+None in the comparators. The row stays listed in signoff/pending until the whole-circuit benches use a step control under which the register is exact.
 
 ## Run
 
