@@ -7,8 +7,9 @@ BENCHES := $(shell python3 -c "import tomllib; print(' '.join(b['name'] for b in
 CORNERS := $(shell python3 -c "import tomllib; print(' '.join(c['name'] for c in tomllib.load(open('signoff/maevolt.limits.toml', 'rb'))['corner']))")
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CTRL_NETLIST := build/ctrl/mv_ctrl.spice
+STEPCHECK_OUT ?= build/stepcheck
 
-.PHONY: run sim names rtl test pytest signoff clean
+.PHONY: run sim names rtl stepcheck test pytest signoff clean
 
 # MAIN JOB
 run: BENCH = regulation
@@ -25,8 +26,13 @@ names:
 # CONTROLLER NETLIST
 rtl: $(CTRL_NETLIST)
 
-$(CTRL_NETLIST): rtl/mv_ctrl.sv scripts/synth_ctrl.tcl scripts/ctrl_netlist.py
+$(CTRL_NETLIST): rtl/mv_ctrl.sv scripts/synth_ctrl.tcl scripts/ctrl_netlist.py $(CONFIG)
 	python3 scripts/ctrl_netlist.py
+
+# STEP CONTROL
+# The controller and regulation benches again with every step tolerance and the largest step halved.
+stepcheck: rtl
+	python3 scripts/stepcheck.py --out $(STEPCHECK_OUT)
 
 # TESTS AS CI RUNS THEM
 test: pytest signoff

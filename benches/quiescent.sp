@@ -19,7 +19,7 @@ xdut vin 0 vout vref maevolt
 .include preset.spice
 
 .save v(vout) v(vin) i(vsrc) v(xdut.below) v(xdut.fire_a) v(xdut.fire_b) v(xdut.rescue_on_n)
-+ v(xdut.xctrl.phase) v(xdut.xctrl.tap_r)
++ v(xdut.xctrl.phase) v(xdut.xctrl.done)
 .option klu method=gear
 * A 50 ns step keeps the 1 ms run within reach. The controller's kit flip-flop can flip after a long
 * step in this ngspice, so the post-processing counts fires per crossing to expose any such flip.
@@ -57,7 +57,7 @@ meas tran vout_mean_v avg v(vout) from=$&t_first to=$&t_last
 let iin_ua = -1e6*iin_avg
 let transfer_us = 1e6*(t_last-t_first)/16
 print iin_ua transfer_us
-wrdata quiescent.dat v(xdut.below) v(xdut.fire_a) v(xdut.fire_b) v(xdut.rescue_on_n) v(xdut.xctrl.phase) v(xdut.xctrl.tap_r)
+wrdata quiescent.dat v(xdut.below) v(xdut.fire_a) v(xdut.fire_b) v(xdut.rescue_on_n) v(xdut.xctrl.phase) v(xdut.xctrl.done)
 quit
 .endc
 .end

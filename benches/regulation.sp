@@ -1,10 +1,12 @@
 Maevolt regulation at a constant load
 
 .param iload=100u
+.param tolscale=1
 .param vpreset=1.63
 .param charge={3*20p*(vdd-1.5*vpreset)}
 .param tstop={4u + 30*charge/iload}
 .csparam iload={iload}
+.csparam tolscale={tolscale}
 
 .include ../cells/maevolt.spice
 .include ../build/ctrl/mv_ctrl.spice
@@ -23,16 +25,25 @@ Iload vout 0 {iload}
 .include preset.spice
 
 .save v(vout) v(vin) i(vsrc) v(xdut.below) v(xdut.fire_a) v(xdut.fire_b) v(xdut.rescue_on_n)
-+ v(xdut.xctrl.phase) v(xdut.xctrl.tap_r)
++ v(xdut.xctrl.phase) v(xdut.xctrl.done)
 .option klu method=gear
-* The kit flip-flop of the controller can land in its other state after a long step, since this
-* ngspice starts each step from a predicted solution, so the step is held at 10 ns or less.
+* The controller's kit latches and flip-flops can land in their other state after a long step, since
+* this ngspice starts each step from a predicted solution, so the step is held at 10 ns or less.
 .csparam tstop={tstop}
-.tran 1n {tstop} 0 10n
+.tran 1n {tstop} 0 {10n*tolscale}
 
 .control
 set wr_singlescale
 set wr_vecnames
+
+* STEP CONTROL
+* tolscale below 1 tightens every tolerance of the step control and the largest step together.
+let reltol_value = 1e-3 * tolscale
+let abstol_value = 1e-12 * tolscale
+let vntol_value = 1e-6 * tolscale
+let chgtol_value = 1e-14 * tolscale
+option reltol=$&reltol_value abstol=$&abstol_value vntol=$&vntol_value chgtol=$&chgtol_value
+
 * STOP AFTER 24 TRANSFERS
 * The run ends at the 13th fire of network A, so its length is a count of transfers. The stop time of
 * .tran only bounds a circuit that never fires.
@@ -68,7 +79,7 @@ let ripple_mv = 1000*(vout_max-vout_min)
 let efficiency_pct = 100*vout_mean_v*iload/pin_w
 let transfer_us = 1e6*(t_last-t_first)/16
 print ripple_mv efficiency_pct transfer_us
-wrdata regulation.dat v(xdut.below) v(xdut.fire_a) v(xdut.fire_b) v(xdut.rescue_on_n) v(xdut.xctrl.phase) v(xdut.xctrl.tap_r)
+wrdata regulation.dat v(xdut.below) v(xdut.fire_a) v(xdut.fire_b) v(xdut.rescue_on_n) v(xdut.xctrl.phase) v(xdut.xctrl.done)
 quit
 .endc
 .end

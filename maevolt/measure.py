@@ -82,9 +82,9 @@ def fires_per_crossing(below_rise, fires, start, stop, lead=20e-9):
 
 
 def rearm_margins(toggles, rearms, releases):
-    """For each toggle of the fire register: re-arm time, release time and their difference.
+    """For each toggle of the fire latch: re-arm time, release time and their difference.
 
-    toggles and rearms are the register's edges and the delay chain's last tap, both directions merged;
+    toggles and rearms are the edges of the controller's phase and done latches, both directions merged;
     releases are the falling edges of `below`. A toggle whose release comes after the next toggle is
     left out, since the comparator then never released between fires (back-to-back transfers).
     """

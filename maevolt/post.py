@@ -3,6 +3,8 @@
 import os
 import sys
 
+import numpy as np
+
 from . import measure
 
 LOGIC_LEVEL = 0.8  # half of the rail, for the controller's outputs and `below`
@@ -46,7 +48,7 @@ def transfer_window(fire_a, first, count):
 
 def regulation(bench="regulation"):
     names = ["v(xdut.below)", "v(xdut.fire_a)", "v(xdut.fire_b)", "v(xdut.rescue_on_n)",
-             "v(xdut.xctrl.phase)", "v(xdut.xctrl.tap_r)"]
+             "v(xdut.xctrl.phase)", "v(xdut.xctrl.done)"]
     wave = waveforms(bench, names)
     fire_a, fires = fire_edges(wave)
     start, stop = transfer_window(fire_a, WARMUP_TRANSFERS + 1, MEASURED_TRANSFERS)
@@ -54,7 +56,7 @@ def regulation(bench="regulation"):
     worst, counts = measure.fires_per_crossing(below, fires, start, stop)
     rescue = measure.crossings(wave["time"], wave["v(xdut.rescue_on_n)"], supply() / 2, rising=False)
     toggles = measure.within(both_edges(wave["time"], wave["v(xdut.xctrl.phase)"]), start, stop)
-    rearms = both_edges(wave["time"], wave["v(xdut.xctrl.tap_r)"])
+    rearms = both_edges(wave["time"], wave["v(xdut.xctrl.done)"])
     releases = measure.crossings(wave["time"], wave["v(xdut.below)"], LOGIC_LEVEL, rising=False)
     margins = measure.rearm_margins(toggles, rearms, releases)
     worst_margin = min(margins, key=lambda item: item[2])
@@ -105,7 +107,122 @@ def quiescent():
     return regulation("quiescent")
 
 
-BENCHES = {"regulation": regulation, "quiescent": quiescent, "loadstep": loadstep, "linestep": linestep, "startup": startup}
+# CONTROLLER BENCH
+
+CTRL_NAMES = ["v(vctrl)", "i(vmeter)", "v(rst_n)", "v(below)", "v(fire_a)", "v(fire_b)"]
+
+
+def fire_pulses(wave, level):
+    """Every fire pulse of either network as (rise, fall, network), sorted by rise; fall is None at the end."""
+    found = []
+    for network in "ab":
+        signal = wave[f"v(fire_{network})"]
+        falls = measure.crossings(wave["time"], signal, level, rising=False)
+        for rise in measure.crossings(wave["time"], signal, level):
+            later = falls[falls > rise]
+            found.append((float(rise), float(later[0]) if later.size else None, network))
+    return sorted(found)
+
+
+def fires_in(pulses, start, stop):
+    return [pulse for pulse in pulses if start <= pulse[0] < stop]
+
+
+def alternation_errors(pulses, resets):
+    """Fires on the same network as the fire before, where the first fire after each reset must be A."""
+    errors, expected = 0, "a"
+    resets = sorted(resets)
+    for rise, _, network in pulses:
+        while resets and resets[0] <= rise:
+            resets.pop(0)
+            expected = "a"
+        if network != expected:
+            errors += 1
+        expected = "b" if network == "a" else "a"
+    return errors
+
+
+def ctrl():
+    fixed = waveforms("ctrl_fixed", CTRL_NAMES)
+    sweep = waveforms("ctrl_sweep", CTRL_NAMES)
+    level = float(fixed["v(vctrl)"].mean()) / 2
+    edges = {}
+    for name in ("rst_n", "below"):
+        edges[name] = (measure.crossings(fixed["time"], fixed[f"v({name})"], level),
+                       measure.crossings(fixed["time"], fixed[f"v({name})"], level, rising=False))
+    (rst_rise, rst_fall), (below_rise, below_fall) = edges["rst_n"], edges["below"]
+    if (rst_rise.size, rst_fall.size, below_rise.size, below_fall.size) != (2, 1, 4, 5):
+        raise measure.MeasureError("the fixed run's stimulus does not have the edges of the deck")
+    pulses = fire_pulses(fixed, level)
+
+    # HELD THROUGH THE RESET RELEASE
+    held = fires_in(pulses, rst_rise[0], below_fall[0])
+    if len(held) < 4:
+        raise measure.MeasureError(f"only {len(held)} fires with below held after the reset release")
+    intervals = [second[0] - first[0] for first, second in zip(held[:-1], held[1:])]
+    back_to_back = sorted(intervals)[len(intervals) // 2]
+    jitter = max(abs(interval - back_to_back) for interval in intervals) / back_to_back
+
+    # ENERGY OVER WHOLE TRANSFERS
+    time = fixed["time"]
+    inside = (time >= held[1][0]) & (time <= held[-1][0])
+    power = fixed["v(vctrl)"][inside] * fixed["i(vmeter)"][inside]
+    energy = float(np.trapezoid(power, time[inside])) / (len(held) - 2)
+
+    # LONE PULSE AND RE-ARM FROM REST
+    lone = fires_in(pulses, below_rise[0], below_rise[1])
+    rested = fires_in(pulses, below_rise[1], below_fall[2] + back_to_back)
+    if len(rested) < 2:
+        raise measure.MeasureError("below held from rest fired fewer than twice")
+    rearm = rested[1][0] - rested[0][0]
+
+    # RESET IN MID-PULSE
+    cut = fires_in(pulses, below_rise[2], rst_fall[0])
+    if len(cut) != 1 or cut[0][1] is None:
+        raise measure.MeasureError(f"{len(cut)} fires before the reset in mid-pulse, not one that ended")
+    stray = fires_in(pulses, rst_fall[0], below_rise[3])
+    after = fires_in(pulses, below_rise[3], below_rise[3] + rearm)
+    lockups = int(len(lone) == 0 or lone[0][0] > below_rise[0] + rearm) + int(len(after) == 0)
+    errors = alternation_errors(pulses, rst_rise)
+
+    # SWEEP ACROSS THE RE-ARM EDGE
+    # Two rising edges of below a trial and one closing pulse. Every opening pulse must fire at once from
+    # rest, and the release near the re-arm edge may fire once, exactly one re-arm time after it.
+    swept = fire_pulses(sweep, level)
+    rises = measure.crossings(sweep["time"], sweep["v(below)"], level)
+    if rises.size < 3 or rises.size % 2 == 0:
+        raise measure.MeasureError(f"the sweep has {rises.size} rising edges of below, not two a trial and one more")
+    trials = rises.size // 2
+    failures = runts = 0
+    for trial in range(trials + 1):
+        start = rises[2 * trial]
+        again = rises[2 * trial + 1] if trial < trials else sweep["time"][-1]
+        stop = rises[2 * trial + 2] if trial < trials else sweep["time"][-1]
+        opening = fires_in(swept, start, again)
+        middle = fires_in(swept, again, stop)
+        if not opening or opening[0][0] > start + rearm:
+            lockups += 1
+        ok = len(opening) == 1 and len(middle) <= 1
+        if ok and middle:
+            runts += 1
+            ok = abs(middle[0][0] - opening[0][0] - rearm) < 0.05 * rearm
+        failures += int(not ok)
+    errors += alternation_errors(swept, [sweep["time"][0]])
+
+    # PULSE WIDTHS
+    widths = [fall - rise for rise, fall, _ in pulses + swept if fall is not None and (rise, fall) != cut[0][:2]]
+    pulse = sorted(widths)[len(widths) // 2]
+
+    return {"first_fire_ns": (held[0][0] - rst_rise[0]) * 1e9, "tp_ns": pulse * 1e9, "tr_ns": rearm * 1e9,
+            "tr_held_ns": back_to_back * 1e9, "held_jitter_pct": jitter * 100,
+            "pulse_min_pct": min(widths) / pulse * 100, "pulse_max_pct": max(widths) / pulse * 100,
+            "energy_pj": energy * 1e12, "lone_fires": len(lone),
+            "reset_cut_ns": (cut[0][1] - rst_fall[0]) * 1e9, "reset_stray_fires": len(stray),
+            "alternation_errors": errors, "lockups": lockups, "sweep_trials": trials,
+            "sweep_runt_fires": runts, "sweep_edge": int(0 < runts < trials), "sweep_failures": failures}
+
+
+BENCHES = {"regulation": regulation, "quiescent": quiescent, "ctrl": ctrl, "loadstep": loadstep, "linestep": linestep, "startup": startup}
 
 
 def main(argv):

@@ -1,7 +1,7 @@
 // Self-timed fire controller for the two flying-capacitor networks.
 module mv_ctrl #(
-  parameter int PULSE_STAGES = 15,     // T_p in delay stages
-  parameter int LATE_CELLS = 2        // holds go high past the register's pulse width
+  parameter int RING_STAGES = 13,   // odd
+  parameter int COUNT_TAP = 3       // odd
 ) (
   input  logic below,
   input  logic rst_n,
@@ -9,68 +9,69 @@ module mv_ctrl #(
   output logic fire_b
 );
 
-  localparam int REARM_STAGES = 3 * PULSE_STAGES;
-
-  logic phase;
+  logic phase;                      // network of the last fire, 1 for A
+  logic done;                       // phase at the last re-arm
+  logic run;
   logic go;
-  logic armed;
-  logic phase_late;
-  logic rst_late;
-  logic tap_p;
-  logic tap_r;
-  logic [REARM_STAGES:0] chain;
-  logic [LATE_CELLS:0] late;
-  logic [2:0] release_chain;
+  logic last;
+  logic early;
+  logic [2:0] count;
+  logic [RING_STAGES:1] ring;
   logic pulse_a;
   logic pulse_b;
+  logic high;
+  logic low;
 
-  // DELAY CHAIN
-  assign chain[0] = phase;
+  assign run = phase ^ done;
 
-  for (genvar i = 0; i < REARM_STAGES; i++) begin : g_chain
-    mv_delay_stage u_delay (.a(chain[i]), .x(chain[i+1]));
+  // FIRE AND RE-ARM LATCHES
+  // Both latches close through their own output, because run changes as soon
+  // as either one follows its input. No state waits for an edge, so a runt go
+  // leaves phase either flipped or unchanged and costs one re-arm time at most.
+  assign go = below & ~run & ~last;
+
+  always_latch begin
+    if (!rst_n)  phase = 1'b0;
+    else if (go) phase = ~done;
   end
 
-  assign tap_p = chain[PULSE_STAGES];
-  assign tap_r = chain[REARM_STAGES];
-
-  // GO PULSE WIDTH
-  assign late[0] = phase;
-
-  for (genvar i = 0; i < LATE_CELLS; i++) begin : g_late
-    sky130_fd_sc_hd__clkdlybuf4s50_1 u_delay (.A(late[i]), .X(late[i+1]));
+  always_latch begin
+    if (!rst_n)            done = 1'b0;
+    else if (last & run)   done = phase;
   end
 
-  assign phase_late = late[LATE_CELLS];
+  // RING
+  // run drops for about 4 ns after the counting edge at each back-to-back re-arm.
+  // The tap sits ten stages ahead of the ring's end, so run is high again before
+  // ring[RING_STAGES] rises and the lap goes on without a runt edge.
+  sky130_fd_sc_hd__conb_1 u_tie (.HI(high), .LO(low));
 
-  // RESET RELEASE
-  // The register leaves reset before go can rise, so a rail that is already
-  // low at the release is served by a clean first edge.
-  assign release_chain[0] = rst_n;
+  sky130_fd_sc_hd__a2111oi_0 u_start (
+    .A1(ring[RING_STAGES]), .A2(run), .B1(low), .C1(low), .D1(low), .Y(ring[1])
+  );
 
-  for (genvar i = 0; i < 2; i++) begin : g_release
-    sky130_fd_sc_hd__clkdlybuf4s50_1 u_delay (.A(release_chain[i]), .X(release_chain[i+1]));
+  for (genvar i = 1; i < RING_STAGES; i++) begin : g_ring
+    sky130_fd_sc_hd__a2111oi_0 u_stage (
+      .A1(ring[i]), .A2(high), .B1(low), .C1(low), .D1(low), .Y(ring[i+1])
+    );
   end
 
-  assign rst_late = release_chain[2];
-
-  // TOGGLE
-  assign armed = ~(phase_late ^ tap_r);
-  assign go = below & armed & rst_late;
-
-  always_ff @(posedge go or negedge rst_n) begin
-    if (!rst_n) phase <= 1'b0;
-    else        phase <= ~phase;
+  // LAP COUNTER
+  // A Johnson count, so every step changes one bit and the decodes cannot glitch.
+  // The two states outside the count decode as last or lead to it within a lap.
+  always_ff @(posedge ring[COUNT_TAP] or negedge run) begin
+    if (!run) count <= '0;
+    else      count <= {count[1:0], ~count[2]};
   end
+
+  assign early = ~(count[1] | count[2]);   // before the second lap: T_p
+  assign last = count[1] & ~count[0];      // the fourth lap: T_r
 
   // FIRE PULSES
-  // Gated by rst_n because a reset in mid-pulse would otherwise leave a
-  // stray pulse on the other network while the chain drains.
-  assign pulse_a = rst_n & phase & ~tap_p;
-  assign pulse_b = rst_n & ~phase & tap_p;
+  assign pulse_a = phase & ~done & early;
+  assign pulse_b = ~phase & done & early;
 
-  // Buffered for the networks' level shifters and their long wires.
-  sky130_fd_sc_hd__buf_4 u_fire_a (.A(pulse_a), .X(fire_a));
-  sky130_fd_sc_hd__buf_4 u_fire_b (.A(pulse_b), .X(fire_b));
+  sky130_fd_sc_hd__buf_2 u_fire_a (.A(pulse_a), .X(fire_a));
+  sky130_fd_sc_hd__buf_2 u_fire_b (.A(pulse_b), .X(fire_b));
 
 endmodule

@@ -5,7 +5,6 @@ set out build/ctrl
 
 # READ
 read_liberty -lib $liberty
-read_verilog -sv rtl/mv_delay_stage.sv
 read_verilog -sv rtl/mv_ctrl.sv
 hierarchy -check -top mv_ctrl
 

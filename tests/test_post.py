@@ -37,7 +37,7 @@ def regulation_wave(fires, below_starts, rescue_starts=()):
     fire_b = square(time, fires[1::2], 20e-9, 1.65)
     return {"time": time,
             "v(xdut.xctrl.phase)": toggle(time, fires, 0.0),
-            "v(xdut.xctrl.tap_r)": toggle(time, fires, 60e-9),
+            "v(xdut.xctrl.done)": toggle(time, fires, 60e-9),
             "v(xdut.below)": square(time, below_starts, 100e-9, 1.65),
             "v(xdut.fire_a)": fire_a, "v(xdut.fire_b)": fire_b,
             "v(xdut.rescue_on_n)": 3.3 - square(time, rescue_starts, 100e-9, 3.3)}
@@ -50,7 +50,7 @@ def test_regulation_counts_one_fire_per_crossing(run_folder):
     assert figures["fires_per_crossing"] == 1
     assert figures["crossings"] == 15
     assert figures["rescue_activations"] == 0
-    # below rises 60 ns ahead of each fire and falls 40 ns after it; the chain re-arms 60 ns after it
+    # below rises 60 ns ahead of each fire and falls 40 ns after it; the done latch re-arms 60 ns after it
     assert figures["release_ns"] == pytest.approx(40.0, abs=6)
     assert figures["rearm_ns"] == pytest.approx(60.0, abs=6)
     assert figures["rearm_margin_ns"] == pytest.approx(20.0, abs=6)
