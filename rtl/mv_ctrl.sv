@@ -41,9 +41,10 @@ module mv_ctrl #(
   end
 
   // RING
-  // run drops for about 4 ns after the counting edge at each back-to-back re-arm.
-  // The tap sits ten stages ahead of the ring's end, so run is high again before
-  // ring[RING_STAGES] rises and the lap goes on without a runt edge.
+  // At a back-to-back re-arm run drops for 1 to 3 ns, and it must not fall after
+  // ring[RING_STAGES] has risen, or ring[1] is pulled back in mid-edge. The tap
+  // sits ten stages ahead of the ring's end, so run has fallen and risen again
+  // before that edge at every corner.
   sky130_fd_sc_hd__conb_1 u_tie (.HI(high), .LO(low));
 
   sky130_fd_sc_hd__a2111oi_0 u_start (
@@ -64,8 +65,8 @@ module mv_ctrl #(
     else      count <= {count[1:0], ~count[2]};
   end
 
-  assign early = ~(count[1] | count[2]);   // before the second lap: T_p
-  assign last = count[1] & ~count[0];      // the fourth lap: T_r
+  assign early = ~(count[1] | count[2]);   // until the second counting edge: T_p
+  assign last = count[1] & ~count[0];      // from the fourth counting edge: T_r
 
   // FIRE PULSES
   assign pulse_a = phase & ~done & early;

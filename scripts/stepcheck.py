@@ -1,0 +1,140 @@
+#!/usr/bin/env python3
+import argparse
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from maevolt import measure  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "signoff/maevolt.toml"
+CORNER = "tt"
+HALVED = "tolscale=0.5"
+
+# BENCHES AND THEIR FIGURES
+# Each figure is compared as a count (equal), a voltage (within 1 mV) or a ratio (within 0.2 %).
+BENCHES = {
+    "ctrl": {
+        "at": [],
+        "waves": ["ctrl_fixed.dat", "ctrl_sweep.dat"],
+        "counts": ["lone_fires", "reset_stray_fires", "alternation_errors", "lockups", "sweep_trials",
+                   "sweep_runt_fires", "sweep_failures"],
+        "volts": [],
+        "ratios": ["tp_ns", "tr_ns", "tr_held_ns", "energy_pj"],
+    },
+    "regulation": {
+        "at": ["iload=100u"],
+        "waves": ["regulation.dat"],
+        "counts": ["fires_per_crossing", "crossings", "rescue_activations"],
+        "volts": ["vout_mean_v"],
+        "ratios": ["efficiency_pct", "transfer_us"],
+    },
+}
+VOLT_TOLERANCE = 1e-3
+RATIO_TOLERANCE = 2e-3
+
+
+def simulate(bench, folder, halved):
+    at = BENCHES[bench]["at"] + ([HALVED] if halved else [])
+    command = ["signoff", "sim", CONFIG, bench, "-j", "1", "--corner", CORNER, "--samples", "0", "--out", str(folder)]
+    for item in at:
+        command += ["--at", item]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (folder.parent / f"{folder.name}.txt").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise RuntimeError(f"{' '.join(command)} failed with exit code {result.returncode}")
+    return folder
+
+
+def run_log(folder, bench):
+    logs = sorted(Path(folder, "spec", bench).glob("*/run.log"))
+    if len(logs) != 1:
+        raise RuntimeError(f"{folder} holds {len(logs)} run logs of {bench}, not one")
+    return logs[0]
+
+
+def figures(log):
+    found = {}
+    text = log.read_text(errors="replace")
+    if log.with_name("post.log").exists():
+        text += log.with_name("post.log").read_text(errors="replace")
+    for line in text.splitlines():
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*", line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def fire_counts(log, names, until):
+    counts = []
+    for name in names:
+        wave = measure.read_wrdata(log.parent / name, ["v(fire_a)", "v(fire_b)"] if name.startswith("ctrl")
+                                   else ["v(xdut.fire_a)", "v(xdut.fire_b)"])
+        level = 0.8
+        for column in [key for key in wave if key != "time"]:
+            counts.append(int(measure.within(measure.crossings(wave["time"], wave[column], level), 0, until[name]).size))
+    return counts
+
+
+def ends(log, names):
+    return {name: float(measure.read_wrdata(log.parent / name, [])["time"][-1]) for name in names}
+
+
+def compare(bench, base_log, half_log):
+    rules = BENCHES[bench]
+    base, half = figures(base_log), figures(half_log)
+    rows, failed = [], False
+    for kind in ("counts", "volts", "ratios"):
+        for name in rules[kind]:
+            if name not in base or name not in half:
+                rows.append((name, base.get(name), half.get(name), "missing"))
+                failed = True
+                continue
+            first, second = base[name], half[name]
+            if kind == "counts":
+                ok = first == second
+            elif kind == "volts":
+                ok = abs(first - second) <= VOLT_TOLERANCE
+            else:
+                ok = abs(first - second) <= RATIO_TOLERANCE * abs(first)
+            rows.append((name, first, second, "equal" if ok and kind == "counts" else "within" if ok else "differs"))
+            failed |= not ok
+    until = {name: min(a, b) for (name, a), b in zip(ends(base_log, rules["waves"]).items(),
+                                                     ends(half_log, rules["waves"]).values())}
+    base_fires, half_fires = fire_counts(base_log, rules["waves"], until), fire_counts(half_log, rules["waves"], until)
+    ok = base_fires == half_fires
+    rows.append(("fires in the common span", sum(base_fires), sum(half_fires), "equal" if ok else "differs"))
+    failed |= not ok
+    return rows, failed
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Reruns the controller and regulation benches with halved step control")
+    parser.add_argument("--out", default="build/stepcheck", help="folder of the four runs")
+    args = parser.parse_args()
+    out = (ROOT / args.out).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+
+    jobs = [(bench, out / f"{bench}_{label}", label == "halved") for bench in BENCHES for label in ("default", "halved")]
+    # Two runs at a time, one ngspice thread each.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        list(pool.map(lambda job: simulate(*job), jobs))
+
+    failed = False
+    for bench in BENCHES:
+        base_log = run_log(out / f"{bench}_default", bench)
+        half_log = run_log(out / f"{bench}_halved", bench)
+        rows, bench_failed = compare(bench, base_log, half_log)
+        failed |= bench_failed
+        print(f"{bench} at {CORNER}: {base_log.parent} against {half_log.parent}")
+        for name, first, second, verdict in rows:
+            print(f"  {name:28} {first!s:>14} {second!s:>14}  {verdict}")
+    print("STEPCHECK FAIL" if failed else "STEPCHECK PASS")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,58 @@
+# Controller
+
+mv_ctrl turns the fire comparator's `below` into alternate fire pulses for the two networks. It is written in rtl/mv_ctrl.sv, synthesised by `make rtl` to sky130_fd_sc_hd cells only, and powered from the rail. There is no clock. Two latches hold the state, and a ring oscillator that runs only during a transfer and its re-arm time counts out T_p and T_r.
+
+## Operation
+
+The controller is idle with `phase = done`, so `run = phase ^ done` is low. While `below` is high and the controller is idle, `go` opens the `phase` latch, which takes `~done`. `run` then rises and closes the latch again, so `go` ends by itself after a few gate delays.
+
+`run` releases the reset of a 3-bit Johnson counter and starts a 13-stage ring of a2111oi_0 cells. The counter steps on each rising edge of the ring's third stage. The fire pulse of the network chosen by `phase` lasts until the second counting edge (T_p). At the fourth counting edge `last` opens the `done` latch, which takes `phase`. `run` falls, clears the counter and closes the latch, and the controller is armed again. A `below` that is still high fires the other network at once.
+
+| Signal | Kind | Meaning |
+|---|---|---|
+| phase | latch, reset to 0 | network of the last fire, 1 for A |
+| done | latch, reset to 0 | `phase` at the last re-arm |
+| run | phase ^ done | a transfer or its re-arm time is in progress |
+| go | below & ~run & ~last | gate of the `phase` latch |
+| count | 3 dfrtp_1, reset by ~run | laps of the ring since the fire |
+| early | ~(count[1] \| count[2]) | enables the fire pulse (T_p) |
+| last | count[1] & ~count[0] | gate of the `done` latch with `run` (T_r) |
+
+With the ring's stage delay d, the first counting edge from rest comes after 16 d and the next ones every 26 d, so T_p = 42 d and T_r = 94 d plus a few gate delays.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| below | in | the fire comparator's output on the rail |
+| rst_n | in | from mv_start, low until the rail first crosses V_R |
+| fire_a, fire_b | out | fire pulses to the level shifters of networks A and B, through buf_2 |
+| vout, vss | supply | the rail and ground |
+
+## Results
+
+Figures from `signoff sim signoff/maevolt.toml ctrl --corner CORNER` in the run folders ctrl_tt2 (tt), ctrl_ss_cold and ctrl_ff_hot. The bench loads each fire line with 40 fF of wire and a network's level shifter, and meters the controller's own supply.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| T_p from rest (ns) | 23.3 | 42.5 | 15.3 |
+| T_r from rest (ns) | 54.2 | 98.6 | 34.9 |
+| T_r back to back (ns) | 55.7 | 102.3 | 35.6 |
+| longest fire pulse against T_p (%) | 105.7 | 107.9 | 101.5 |
+| first fire after the reset release with `below` held (ns) | 1.17 | 1.96 | 0.81 |
+| energy a transfer (pJ) | 2.99 | 2.54 | 3.55 |
+| trials of the edge sweep that fired at the re-arm edge | 9 of 21 | 9 of 21 | 10 of 21 |
+| lock-ups, stray fires, alternation errors | 0 | 0 | 0 |
+
+T_r exceeds the fire comparator's release after a fire (29, 77 and 18 ns at tt, ss_cold and ff_hot in the previous design) by at least 16 ns at every corner. A back-to-back fire pulse is up to 8 % longer than one from rest, because the ring then goes on from its last lap instead of starting from rest.
+
+The controller contains 30 cells and 323 transistors, 130 of them in the ring.
+
+## Hazards
+
+We checked each race of the self-timed loop on the transistor-level runs above.
+
+- Each latch is open only until its own output has changed, and its input is steady while it is open, because `go` and the `done` latch's gate exclude each other through `run`.
+- A runt `go` leaves `phase` flipped or unchanged. Either way no state waits for an edge, and the next `below` fires at once or after one re-arm time.
+- `go` also waits for `last` to clear, so a fire that follows a re-arm at once cannot reopen the `done` latch.
+- At a back-to-back re-arm `run` is low for 1.2 to 3.0 ns. It must fall before the ring's last stage rises, or the first stage is pulled back in mid-edge and an extra edge circulates. The counting tap sits ten stages ahead of the last stage, so `run` falls 1.8 ns (ff_hot) to 5.9 ns (ss_cold) ahead of that edge and is high again before it.
+- A reset in mid-pulse clears both latches, and the fire pulse ends within 1.1 ns with no pulse on the other network.
+- The decodes of `early` and `last` change one input at a time, because the count is a Johnson code. The two states outside the code decode as `last` or lead to it within one lap, so a disturbed count shortens or stretches one transfer and never stops the loop.
