@@ -22,10 +22,10 @@ Rin vin_src vin 1
 Cvin vin 0 100p
 
 * STIMULUS
-* below is held high through the reset release until 600 ns. A lone pulse follows at 750 ns, then below
+* below is held high through the reset release until 580 ns. A lone pulse follows at 750 ns, then below
 * is held from 900 ns to 1050 ns to time the re-arm from rest. Reset falls 10 ns into the fire at
 * 1.2 us and rises at 1.4 us, and the pulse at 1.5 us must fire network A.
-Vbelow below_src 0 pwl(0 {vrail} 600n {vrail} 601n 0 750n 0 751n {vrail} 760n {vrail} 761n 0
+Vbelow below_src 0 pwl(0 {vrail} 580n {vrail} 581n 0 750n 0 751n {vrail} 760n {vrail} 761n 0
 + 900n 0 901n {vrail} 1050n {vrail} 1051n 0 1200n 0 1201n {vrail} 1220n {vrail} 1221n 0
 + 1500n 0 1501n {vrail} 1510n {vrail} 1511n 0)
 Vrst rst_src 0 pwl(0 0 100n 0 101n {vrail} 1210n {vrail} 1211n 0 1400n 0 1401n {vrail})

@@ -160,7 +160,7 @@ def ctrl():
     if len(held) < 4:
         raise measure.MeasureError(f"only {len(held)} fires with below held after the reset release")
     intervals = [second[0] - first[0] for first, second in zip(held[:-1], held[1:])]
-    back_to_back = sorted(intervals)[len(intervals) // 2]
+    back_to_back = sum(intervals) / len(intervals)
     jitter = max(abs(interval - back_to_back) for interval in intervals) / back_to_back
 
     # ENERGY OVER WHOLE TRANSFERS
@@ -210,8 +210,12 @@ def ctrl():
     errors += alternation_errors(swept, [sweep["time"][0]])
 
     # PULSE WIDTHS
+    # T_p is the lone pulse's, from rest. Back-to-back pulses run a little longer, since the ring then goes
+    # on from its last lap.
+    if len(lone) != 1 or lone[0][1] is None:
+        raise measure.MeasureError(f"the lone pulse of below fired {len(lone)} times, so T_p has no pulse to come from")
+    pulse = lone[0][1] - lone[0][0]
     widths = [fall - rise for rise, fall, _ in pulses + swept if fall is not None and (rise, fall) != cut[0][:2]]
-    pulse = sorted(widths)[len(widths) // 2]
 
     return {"first_fire_ns": (held[0][0] - rst_rise[0]) * 1e9, "tp_ns": pulse * 1e9, "tr_ns": rearm * 1e9,
             "tr_held_ns": back_to_back * 1e9, "held_jitter_pct": jitter * 100,

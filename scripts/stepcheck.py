@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import os
 import re
 import subprocess
 import sys
@@ -42,11 +43,16 @@ def simulate(bench, folder, halved):
     command = ["signoff", "sim", CONFIG, bench, "-j", "1", "--corner", CORNER, "--samples", "0", "--out", str(folder)]
     for item in at:
         command += ["--at", item]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (folder.parent / f"{folder.name}.txt").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise RuntimeError(f"{' '.join(command)} failed with exit code {result.returncode}")
-    return folder
+    # signoff exits with 1 when a row is missed, which a row judged at a corner other than its own always is
+    # here. A run that gave no figures fails the comparison instead.
+    log = folder.parent / f"{folder.name}.txt"
+    with open(log, "w") as handle:
+        process = subprocess.Popen(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    code = os.waitstatus_to_exitcode(status)
+    if code not in (0, 1):
+        raise RuntimeError(f"{' '.join(command)} failed with exit code {code}, see {log}")
+    return usage.ru_utime + usage.ru_stime
 
 
 def run_log(folder, bench):
@@ -62,25 +68,19 @@ def figures(log):
     if log.with_name("post.log").exists():
         text += log.with_name("post.log").read_text(errors="replace")
     for line in text.splitlines():
-        match = re.fullmatch(r"\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*", line)
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*([-+0-9.eE]+)(\s.*)?", line)
         if match:
             found[match.group(1)] = float(match.group(2))
     return found
 
 
-def fire_counts(log, names, until):
+def fire_counts(log, names):
     counts = []
     for name in names:
-        wave = measure.read_wrdata(log.parent / name, ["v(fire_a)", "v(fire_b)"] if name.startswith("ctrl")
-                                   else ["v(xdut.fire_a)", "v(xdut.fire_b)"])
-        level = 0.8
-        for column in [key for key in wave if key != "time"]:
-            counts.append(int(measure.within(measure.crossings(wave["time"], wave[column], level), 0, until[name]).size))
+        columns = ["v(fire_a)", "v(fire_b)"] if name.startswith("ctrl") else ["v(xdut.fire_a)", "v(xdut.fire_b)"]
+        wave = measure.read_wrdata(log.parent / name, columns)
+        counts += [int(measure.crossings(wave["time"], wave[column], 0.8).size) for column in columns]
     return counts
-
-
-def ends(log, names):
-    return {name: float(measure.read_wrdata(log.parent / name, [])["time"][-1]) for name in names}
 
 
 def compare(bench, base_log, half_log):
@@ -102,11 +102,9 @@ def compare(bench, base_log, half_log):
                 ok = abs(first - second) <= RATIO_TOLERANCE * abs(first)
             rows.append((name, first, second, "equal" if ok and kind == "counts" else "within" if ok else "differs"))
             failed |= not ok
-    until = {name: min(a, b) for (name, a), b in zip(ends(base_log, rules["waves"]).items(),
-                                                     ends(half_log, rules["waves"]).values())}
-    base_fires, half_fires = fire_counts(base_log, rules["waves"], until), fire_counts(half_log, rules["waves"], until)
+    base_fires, half_fires = fire_counts(base_log, rules["waves"]), fire_counts(half_log, rules["waves"])
     ok = base_fires == half_fires
-    rows.append(("fires in the common span", sum(base_fires), sum(half_fires), "equal" if ok else "differs"))
+    rows.append(("fires of A and B", base_fires, half_fires, "equal" if ok else "differs"))
     failed |= not ok
     return rows, failed
 
@@ -114,14 +112,18 @@ def compare(bench, base_log, half_log):
 def main():
     parser = argparse.ArgumentParser(description="Reruns the controller and regulation benches with halved step control")
     parser.add_argument("--out", default="build/stepcheck", help="folder of the four runs")
+    parser.add_argument("--compare-only", action="store_true", help="compare the runs already in the folder")
     args = parser.parse_args()
     out = (ROOT / args.out).resolve()
     out.mkdir(parents=True, exist_ok=True)
 
     jobs = [(bench, out / f"{bench}_{label}", label == "halved") for bench in BENCHES for label in ("default", "halved")]
-    # Two runs at a time, one ngspice thread each.
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        list(pool.map(lambda job: simulate(*job), jobs))
+    if args.compare_only:
+        seconds = {job[1].name: float("nan") for job in jobs}
+    else:
+        # Two runs at a time, one ngspice thread each.
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            seconds = dict(zip([job[1].name for job in jobs], pool.map(lambda job: simulate(*job), jobs)))
 
     failed = False
     for bench in BENCHES:
@@ -129,7 +131,8 @@ def main():
         half_log = run_log(out / f"{bench}_halved", bench)
         rows, bench_failed = compare(bench, base_log, half_log)
         failed |= bench_failed
-        print(f"{bench} at {CORNER}: {base_log.parent} against {half_log.parent}")
+        print(f"{bench} at {CORNER}: {base_log.parent} ({seconds[f'{bench}_default']:.0f} CPU s) against "
+              f"{half_log.parent} ({seconds[f'{bench}_halved']:.0f} CPU s)")
         for name, first, second, verdict in rows:
             print(f"  {name:28} {first!s:>14} {second!s:>14}  {verdict}")
     print("STEPCHECK FAIL" if failed else "STEPCHECK PASS")

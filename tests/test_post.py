@@ -115,3 +115,104 @@ def test_linestep_mean_shift_keeps_its_size(run_folder):
     assert figures["mean_before_v"] == pytest.approx(1.65)
     assert figures["mean_after_v"] == pytest.approx(1.62)
     assert figures["mean_shift_mv"] == pytest.approx(30.0, abs=0.01)
+
+
+# CONTROLLER BENCH
+
+RAIL = 1.65
+PULSE = 23e-9
+REARM = 55e-9
+STEP = 0.05e-9
+
+
+def levels(time, edges, start_high=False):
+    """A logic waveform that toggles at each edge."""
+    signal = np.full_like(time, RAIL if start_high else 0.0)
+    for at in edges:
+        signal[time >= at] = RAIL - signal[time >= at]
+    return signal
+
+
+def controller(time, below, rst_n, stuck_after=None, repeat_network_at=None):
+    """An event model of the controller on the time grid: fires while below is high, the controller is out
+    of reset and one re-arm time has passed, on alternate networks starting with A."""
+    fire = {"a": np.zeros_like(time), "b": np.zeros_like(time)}
+    armed_at, network, end = 0.0, "a", -1.0
+    for at, moment in enumerate(time):
+        if rst_n[at] < RAIL / 2:
+            armed_at, network, end = moment, "a", -1.0
+            continue
+        if stuck_after is not None and moment > stuck_after:
+            continue
+        if below[at] > RAIL / 2 and moment >= armed_at:
+            if repeat_network_at is not None and abs(moment - repeat_network_at) < REARM:
+                network = "b" if network == "a" else "a"
+            current, end, armed_at = network, moment + PULSE, moment + REARM
+            network = "b" if network == "a" else "a"
+        if moment < end:
+            fire[current][at] = RAIL
+    return fire["a"], fire["b"]
+
+
+def ctrl_waves(run_folder, **faults):
+    fixed_time = np.arange(0, 1.6e-6, STEP)
+    below = levels(fixed_time, [600e-9, 750e-9, 760e-9, 900e-9, 1050e-9, 1200e-9, 1220e-9, 1500e-9, 1510e-9],
+                   start_high=True)
+    rst_n = levels(fixed_time, [100e-9, 1210e-9, 1400e-9])
+    fire_a, fire_b = controller(fixed_time, below, rst_n)
+    write(run_folder, "ctrl_fixed", {"time": fixed_time, "v(vctrl)": np.full_like(fixed_time, RAIL),
+                                     "i(vmeter)": np.full_like(fixed_time, 1e-6), "v(rst_n)": rst_n,
+                                     "v(below)": below, "v(fire_a)": fire_a, "v(fire_b)": fire_b})
+
+    edges, span = [], 2.5 * REARM
+    for trial in range(21):
+        origin = 300e-9 + trial * span
+        edges += [origin, origin + 10e-9, origin + 20e-9, origin + REARM + (trial - 10) * 0.25e-9]
+    edges += [300e-9 + 21 * span, 300e-9 + 21 * span + 10e-9]
+    sweep_time = np.arange(0, 300e-9 + 21 * span + REARM, STEP)
+    below = levels(sweep_time, edges)
+    rst_n = levels(sweep_time, [100e-9])
+    fire_a, fire_b = controller(sweep_time, below, rst_n, **faults)
+    write(run_folder, "ctrl_sweep", {"time": sweep_time, "v(vctrl)": np.full_like(sweep_time, RAIL),
+                                     "i(vmeter)": np.full_like(sweep_time, 1e-6), "v(rst_n)": rst_n,
+                                     "v(below)": below, "v(fire_a)": fire_a, "v(fire_b)": fire_b})
+
+
+def test_ctrl_clean_model(run_folder):
+    ctrl_waves(run_folder)
+    figures = post.ctrl()
+    assert figures["first_fire_ns"] == pytest.approx(0, abs=0.1)
+    assert figures["tp_ns"] == pytest.approx(PULSE * 1e9, abs=0.1)
+    assert figures["tr_ns"] == pytest.approx(REARM * 1e9, abs=0.1)
+    assert figures["energy_pj"] == pytest.approx(RAIL * 1e-6 * REARM * 1e12, rel=0.01)
+    assert figures["lone_fires"] == 1
+    assert figures["reset_stray_fires"] == 0
+    assert figures["reset_cut_ns"] == pytest.approx(0, abs=0.1)
+    assert figures["alternation_errors"] == 0
+    assert figures["lockups"] == 0
+    assert figures["sweep_trials"] == 21
+    assert figures["sweep_edge"] == 1
+    assert figures["sweep_failures"] == 0
+
+
+def test_ctrl_finds_a_lockup(run_folder):
+    ctrl_waves(run_folder, stuck_after=1.5e-6)
+    figures = post.ctrl()
+    assert figures["lockups"] > 0
+    assert figures["sweep_failures"] > 0
+
+
+def test_ctrl_finds_a_repeated_network(run_folder):
+    ctrl_waves(run_folder, repeat_network_at=300e-9 + 6 * 2.5 * REARM)
+    assert post.ctrl()["alternation_errors"] >= 1
+
+
+def test_ctrl_sweep_without_its_trials_fails(run_folder):
+    ctrl_waves(run_folder)
+    time = np.arange(0, 1e-6, STEP)
+    write(run_folder, "ctrl_sweep", {"time": time, "v(vctrl)": np.full_like(time, RAIL),
+                                     "i(vmeter)": np.full_like(time, 1e-6), "v(rst_n)": levels(time, [100e-9]),
+                                     "v(below)": np.zeros_like(time), "v(fire_a)": np.zeros_like(time),
+                                     "v(fire_b)": np.zeros_like(time)})
+    with pytest.raises(measure.MeasureError, match="rising edges of below"):
+        post.ctrl()

@@ -2,7 +2,7 @@
 
 Maevolt is a clockless 2/3 step-down switched-capacitor converter in SKY130, drawn at transistor level. It holds a 1.65 V always-on rail for a microcontroller at 0 to 200 uA from a 3.0 to 3.6 V cell.
 
-Two identical flying-capacitor networks rest in their series phase between the rail and ground. A continuous-time comparator watches the divided rail. While the rail is below 1.650 V the controller fires the networks in turn, each for one transfer pulse T_p, and disarms itself for T_r = 3 T_p after every fire. There is no oscillator: at light load each crossing of the threshold fires exactly one transfer, and at heavy load the transfers run back to back at one per T_r. A second comparator at 1.600 V turns on a PMOS rescue switch from the input, limited to about 1 mA, which catches overload and brings the rail up from cold. The controller is held in reset until the rail first crosses 1.600 V.
+Two identical flying-capacitor networks rest in their series phase between the rail and ground. A continuous-time comparator watches the divided rail. While the rail is below 1.650 V the controller fires the networks in turn, each for one transfer pulse T_p, and disarms itself for the re-arm time T_r after every fire. There is no oscillator: at light load each crossing of the threshold fires exactly one transfer, and at heavy load the transfers run back to back at one per T_r. A second comparator at 1.600 V turns on a PMOS rescue switch from the input, limited to about 1 mA, which catches overload and brings the rail up from cold. The controller is held in reset until the rail first crosses 1.600 V.
 
 ## Block diagram
 
@@ -115,8 +115,7 @@ The whole `.ci/run` took 1469 s of wall time in a fresh clone (same date, ending
 | mv_bias | VIN | beta multiplier with res_high_po and start-up |
 | mv_start | VIN, VOUT | VIN and VREF detectors, settling delay, start latch, rescue enable, rst_n down-shifter |
 | mv_outcap | none | 2 nF of cap_mim_m3_1 |
-| mv_ctrl | VOUT | toggle and delay chain, SystemVerilog synthesised to sky130_fd_sc_hd cells |
-| mv_delay_stage | VOUT | one clkdlybuf4s50_1 with a 100 fF MIM load, the stage of the controller's chain |
+| mv_ctrl | VOUT | two self-timed latches, a gated ring and a lap counter, SystemVerilog synthesised to sky130_fd_sc_hd cells |
 
 The top level `maevolt` (cells/maevolt.spice) has the ports vin, vss, vout and vref. Every bench feeds VREF through 10 kOhm.
 
@@ -128,6 +127,7 @@ The project needs the sign-off command `signoff`, ngspice 45, Yosys, the sky130A
 |---|---|
 | `make run` | synthesises the controller and runs the regulation bench at the typical corner, printing its figures |
 | `make sim BENCH=loadstep CORNER=ss_cold` | one bench at one corner |
+| `make stepcheck` | reruns the controller and regulation benches at tt with halved step control and compares their figures |
 | `make test` | the tests as CI runs them: pytest, then `signoff run` on each configuration in signoff/, then the open items |
 
 `.ci/run` installs what the tests use and calls `make test`.
@@ -139,8 +139,8 @@ The project needs the sign-off command `signoff`, ngspice 45, Yosys, the sky130A
 | cells/ | hand-written SPICE subcircuits, one block a file; mv_divider.spice is typed out by scripts/gen_divider.py |
 | rtl/ | the controller in SystemVerilog |
 | scripts/ | the Yosys script and the converter that writes build/ctrl/mv_ctrl.spice, the divider generator |
-| benches/ | ngspice decks; ctrl.sp (the controller alone) is run while designing and is not in the sign-off configuration |
+| benches/ | ngspice decks, one a bench; ctrl.sp runs the controller alone |
 | maevolt/ | the measurements that .meas cannot make (edge counts, settling), used as post-processing |
 | signoff/ | the configuration, the locked limits and the open items |
-| doc/ | the design review table and a note for each design failure met |
+| doc/ | the design review table, the controller note, the step-control check and a note for each design failure met |
 | tests/ | tests of the measurement code, with their inputs in tests/cases/ |
