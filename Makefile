@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CTRL_NETLIST := build/ctrl/mv_ctrl.spice
 STEPCHECK_OUT ?= build/stepcheck
 
-.PHONY: run sim names rtl stepcheck test pytest signoff clean
+.PHONY: run sim names rtl smoke stepcheck test pytest signoff clean
 
 # MAIN JOB
 run: BENCH = regulation
@@ -28,6 +28,13 @@ rtl: $(CTRL_NETLIST)
 
 $(CTRL_NETLIST): rtl/mv_ctrl.sv scripts/synth_ctrl.tcl scripts/ctrl_netlist.py $(CONFIG)
 	python3 scripts/ctrl_netlist.py
+
+# LOGIC SMOKE RUN
+smoke:
+	mkdir -p build/smoke
+	iverilog -g2012 -o build/smoke/mv_ctrl_smoke.vvp tests/smoke/kit_cells.sv rtl/mv_ctrl.sv tests/smoke/mv_ctrl_smoke.sv
+	vvp -n build/smoke/mv_ctrl_smoke.vvp | tee build/smoke/mv_ctrl_smoke.log
+	grep -q "^SMOKE PASS" build/smoke/mv_ctrl_smoke.log
 
 # STEP CONTROL
 # The controller and regulation benches again with every step tolerance and the largest step halved.
@@ -49,4 +56,4 @@ signoff: rtl
 	exit $$status
 
 clean:
-	rm -rf build/ctrl build/signoff
+	rm -rf build/ctrl build/signoff build/smoke build/stepcheck
