@@ -56,9 +56,15 @@ Note that these errors are about 1 % of T_p and T_r, while the controller's rows
 
 ## Long steps in the whole circuit
 
-The no-load bench (quiescent) ran with a largest step of 50 ns. The controller then fired ahead of `below` about every 37 us. The 50 ns step across the fire comparator's trip failed to converge, ngspice cut it twice by a factor of 8, and the point it accepted after 0.78 ns had `phase`, `run` and the first counter bit already high. The pulse that followed lasted 9 ns instead of 23 ns, because the count started at its second state. With a largest step of 20 ns the controller fired 1.8 ns after `below` with a pulse of 23.0 ns. The accepted point lies far from anything the circuit can reach in 0.78 ns, so we take it that the retry started from the iterate that failed, and extracted capacitance cannot help there. The no-load bench now holds its step at 20 ns. The two runs below are 56 us of that bench from a development copy with more nets written out.
+Counts agree between the two regulation runs, but that does not make every fire exact. In regulation_default one fire in 25 (4.625 us) came 1 ns before `below` rose, and in regulation_halved two others did. The no-load bench shows the same effect much more often, because its steps are long.
 
-| Run | Largest step | Fire | `below` rises |
-|---|---|---|---|
-| qdbg_tt | 50 ns | 50.521 us, without `below` | none |
-| q_qmax=20n | 20 ns | 50.540 us | 50.538 us |
+| Run | Largest step | Fires ahead of `below` |
+|---|---|---|
+| regulation_default | 10 ns | 1 of 25 |
+| regulation_halved | 5 ns | 2 of 25 |
+| quiescent_tt | 50 ns | 20 of 23, with pulses of 9 ns |
+| quiescent_tt20 | 20 ns | 10 of 24, all on network B |
+
+Each early fire comes at the step in which the fire comparator begins to trip. In qdbg_tt (a development copy of the no-load bench with the controller's nets written out) the 50 ns step from 50.521 us failed to converge, ngspice cut it twice by a factor of 8, and the point it accepted 0.78 ns later had `phase`, `run` and the first counter bit high while `below` and `go` were still at 0 V. The accepted point lies far from anything the circuit can reach in 0.78 ns, so we take it that the retry started from the iterate that failed, and extracted capacitance cannot help there. More Newton iterations (itl4 = 50, run q_itl50) and backward Euler (maxord = 1, run q_be) did not change it. A largest step of 20 ns removed it over the first 56 us (run q_qmax=20n) but not over the whole bench.
+
+The no-load bench now holds its step at 20 ns, which keeps every pulse whole (run quiescent_tt20, 297 CPU s). Its row quiescent_fires still reads 2, because some crossings have no edge of `below`.

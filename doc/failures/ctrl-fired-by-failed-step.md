@@ -1,17 +1,19 @@
-# Controller: fires ahead of `below` at no load
+# Controller: fires ahead of `below` in whole-circuit runs
+
+This failure is open.
 
 ## What failed
 
-In the no-load bench at tt, with the largest step at 50 ns, the controller fired about every 37 us although `below` never rose. The pulses lasted 9 ns instead of 23 ns. The post-processing then found fewer than two crossings of the fire threshold and gave no figure.
+In the no-load bench at tt, with the largest step at 50 ns, the controller fired about every 37 us although `below` never rose, and each pulse lasted 9 ns instead of 23 ns. The post-processing found fewer than two crossings of the fire threshold and gave no figure. With the largest step at 20 ns, 10 of the 11 fires of network B still came a few ns ahead of `below`, and once both latches cleared together. Some crossings then had no edge of `below`, and the row quiescent_fires read 2. The regulation bench at 10 ns steps showed one such fire in 25 at 100 uA, and two in 25 with its step control halved, at other fires.
 
 ## Cause
 
-The simulator. Each spurious fire came at the step in which the fire comparator began to trip. That 50 ns step failed to converge, ngspice cut it to 0.78 ns, and the accepted point already had `phase`, `run` and the first counter bit high. The controller had started a transfer from a failed Newton iterate, with the count in its second state, so the pulse ended at the next counting edge.
+The simulator. Each early fire comes at the step in which the fire comparator begins to trip. That step fails to converge, ngspice cuts it, and the point it then accepts has the controller's latches in another state with every input of the controller unchanged. At 50 ns the counter's first bit was set too, so the pulse ended at the next counting edge. The accepted point is far from anything the circuit can reach in the step, so we take it that the retry starts from the iterate that failed. Extracted capacitance is already in place for every kit cell of the controller. More Newton iterations (itl4 = 50) and backward Euler (maxord = 1) left the 50 ns case unchanged.
 
-## Fix
+## Fix so far
 
-The no-load bench holds its largest step at 20 ns. A 56 us development copy of the bench then fired 1.8 ns after `below` rose, with a full 23 ns pulse. The step-control note has both runs.
+The no-load bench holds its largest step at 20 ns, which keeps every pulse whole and gives iin_ua again, at 297 CPU s against 154 s. An early fire is at most a few ns ahead of `below`, so the regulation figures are not moved by it, and the post-processing opens each crossing 20 ns ahead of its edge. Settings that keep the latches through a rejected step are not found yet.
 
 ## Run
 
-A development copy of benches/quiescent.sp at tt through a scratch configuration, ending at 56 us with the controller's latches, counter and `go` written out (run folders qdbg_tt and q_qmax=20n).
+`signoff sim signoff/maevolt.toml quiescent --corner tt` at 20 ns (run folder quiescent_tt20) and at 50 ns (quiescent_tt). A development copy of the no-load bench at tt ending at 56 us, with the controller's latches, counter and `go` written out (run folders qdbg_tt at 50 ns, q_qmax=20n, q_itl50 and q_be). The regulation runs of the step-control check (regulation_default and regulation_halved).
