@@ -29,20 +29,35 @@ With the ring's stage delay d, the first counting edge from rest comes after 16 
 
 ## Results
 
-Figures from `signoff sim signoff/maevolt.toml ctrl --corner CORNER` in the run folders ctrl_tt2 (tt), ctrl_ss_cold and ctrl_ff_hot. The bench loads each fire line with 40 fF of wire and a network's level shifter, and meters the controller's own supply.
+The controller bench loads each fire line with 40 fF of wire and a network's level shifter, and meters the controller's own supply at the corner's vrail. Figures are from `signoff sim signoff/maevolt.toml ctrl --corner CORNER` in the run folders ctrl_default (tt, made by the step-control check), ctrl_ss_final and ctrl_ff_final.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| T_p from rest (ns) | 23.3 | 42.5 | 15.3 |
-| T_r from rest (ns) | 54.2 | 98.6 | 34.9 |
-| T_r back to back (ns) | 55.7 | 102.3 | 35.6 |
-| longest fire pulse against T_p (%) | 105.7 | 107.9 | 101.5 |
-| first fire after the reset release with `below` held (ns) | 1.17 | 1.96 | 0.81 |
-| energy a transfer (pJ) | 2.99 | 2.54 | 3.55 |
-| trials of the edge sweep that fired at the re-arm edge | 9 of 21 | 9 of 21 | 10 of 21 |
-| lock-ups, stray fires, alternation errors | 0 | 0 | 0 |
+| T_p from rest (ns) | 23.2 | 42.4 | 14.9 |
+| T_r from rest (ns) | 54.3 | 98.6 | 35.1 |
+| T_r back to back (ns) | 55.4 | 101.2 | 35.5 |
+| longest fire pulse against T_p (%) | 106.2 | 107.8 | 104.4 |
+| first fire after the reset release with `below` held (ns) | 1.21 | 1.96 | 0.81 |
+| fire pulse left after rst_n falls (ns) | 0.70 | 1.03 | 0.54 |
+| energy a transfer (pJ) | 2.91 | 2.54 | 3.55 |
+| trials of the edge sweep that fired at the re-arm edge | 9 of 21 | 8 of 21 | 11 of 21 |
+| lock-ups, stray fires, alternation errors, sweep failures | 0 | 0 | 0 |
+| CPU time of the run (s) | 104 | 96 | 103 |
 
-T_r exceeds the fire comparator's release after a fire (29, 77 and 18 ns at tt, ss_cold and ff_hot in the previous design) by at least 16 ns at every corner. A back-to-back fire pulse is up to 8 % longer than one from rest, because the ring then goes on from its last lap instead of starting from rest.
+A back-to-back fire pulse is up to 8 % longer than one from rest, because the ring then goes on from its last lap instead of starting from rest. T_p at ff_hot is 2 ns shorter than with the previous controller. The network bench at ff_hot with a 15 ns pulse still delivers 93.8 % of the ideal charge (run network_ff_tp15, row network_charge).
+
+The whole circuit regulates with the new controller. The regulation runs at tt are from `signoff sim signoff/maevolt.toml regulation --corner tt --out /tmp/ctrl/reg_tt` (413 CPU s for the three loads, 132 s of them at 100 uA), and the one at ss_cold from run reg_ss_10u (144 CPU s).
+
+| Figure | tt 10 uA | tt 100 uA | tt 200 uA | ss_cold 10 uA |
+|---|---|---|---|---|
+| rail mean (V) | 1.6610 | 1.6579 | 1.6548 | 1.6554 |
+| ripple, peak to peak (mV) | 22.7 | 20.1 | 18.1 | 14.5 |
+| efficiency over whole transfers (%) | 34.4 | 58.9 | 61.3 | 43.3 |
+| fires per crossing, worst | 1 | 1 | 1 | 1 |
+| re-arm time less the comparator's release, worst fire (ns) | 37.1 | 29.6 | 22.5 | 60.8 |
+| fires of A and B | 13, 12 | 13, 12 | 13, 12 | 13, 9 |
+
+The efficiency at 100 uA and tt rose from 55.0 % to 58.9 %. At ss_cold network A fired twice in a row once, at 5.24 us, because the `done` latch flipped in the step across the fire comparator's trip with its gate closed. This is the simulator effect described in the step-control note, and the controller bench shows no alternation error at any corner. In the whole circuit at ss_cold the rail sits near 1.655 V, well above the bench's 1.58 V, so T_r is 80 ns there against the comparator's release after 19 ns.
 
 The controller contains 30 cells and 323 transistors, 130 of them in the ring.
 

@@ -64,6 +64,8 @@ Counts agree between the two regulation runs, but that does not make every fire 
 | regulation_halved | 5 ns | 2 of 25 |
 | quiescent_tt | 50 ns | 20 of 23, with pulses of 9 ns |
 | quiescent_tt20 | 20 ns | 10 of 24, all on network B |
+| reg_tt, 10 and 200 uA | 10 ns | 1 of 25 each |
+| reg_ss_10u | 10 ns | 3 of 22, and one flip of `done` that fired A twice in a row |
 
 Each early fire comes at the step in which the fire comparator begins to trip. In qdbg_tt (a development copy of the no-load bench with the controller's nets written out) the 50 ns step from 50.521 us failed to converge, ngspice cut it twice by a factor of 8, and the point it accepted 0.78 ns later had `phase`, `run` and the first counter bit high while `below` and `go` were still at 0 V. The accepted point lies far from anything the circuit can reach in 0.78 ns, so we take it that the retry started from the iterate that failed, and extracted capacitance cannot help there. More Newton iterations (itl4 = 50, run q_itl50) and backward Euler (maxord = 1, run q_be) did not change it. A largest step of 20 ns removed it over the first 56 us (run q_qmax=20n) but not over the whole bench.
 

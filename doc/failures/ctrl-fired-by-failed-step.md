@@ -4,7 +4,7 @@ This failure is open.
 
 ## What failed
 
-In the no-load bench at tt, with the largest step at 50 ns, the controller fired about every 37 us although `below` never rose, and each pulse lasted 9 ns instead of 23 ns. The post-processing found fewer than two crossings of the fire threshold and gave no figure. With the largest step at 20 ns, 10 of the 11 fires of network B still came a few ns ahead of `below`, and once both latches cleared together. Some crossings then had no edge of `below`, and the row quiescent_fires read 2. The regulation bench at 10 ns steps showed one such fire in 25 at 100 uA, and two in 25 with its step control halved, at other fires.
+In the no-load bench at tt, with the largest step at 50 ns, the controller fired about every 37 us although `below` never rose, and each pulse lasted 9 ns instead of 23 ns. The post-processing found fewer than two crossings of the fire threshold and gave no figure. With the largest step at 20 ns, 10 of the 11 fires of network B still came a few ns ahead of `below`, and once both latches cleared together. Some crossings then had no edge of `below`, and the row quiescent_fires read 2. The regulation bench at 10 ns steps showed one such fire in 25 at each load at tt, and two in 25 at 100 uA with its step control halved, at other fires. At ss_cold and 10 uA the `done` latch flipped instead, with its gate closed, so network A fired twice in a row.
 
 ## Cause
 
@@ -16,4 +16,4 @@ The no-load bench holds its largest step at 20 ns, which keeps every pulse whole
 
 ## Run
 
-`signoff sim signoff/maevolt.toml quiescent --corner tt` at 20 ns (run folder quiescent_tt20) and at 50 ns (quiescent_tt). A development copy of the no-load bench at tt ending at 56 us, with the controller's latches, counter and `go` written out (run folders qdbg_tt at 50 ns, q_qmax=20n, q_itl50 and q_be). The regulation runs of the step-control check (regulation_default and regulation_halved).
+`signoff sim signoff/maevolt.toml quiescent --corner tt` at 20 ns (run folder quiescent_tt20) and at 50 ns (quiescent_tt). `signoff sim signoff/maevolt.toml regulation` at tt (reg_tt) and at ss_cold and 10 uA (reg_ss_10u). A development copy of the no-load bench at tt ending at 56 us, with the controller's latches, counter and `go` written out (run folders qdbg_tt at 50 ns, q_qmax=20n, q_itl50 and q_be). The regulation runs of the step-control check (regulation_default and regulation_halved).
