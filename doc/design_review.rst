@@ -20,7 +20,7 @@ covers the finding and says whether it has run yet.
      - blocker
      - The controller fires whenever `below` is high and it is armed, leaves reset armed, and is disarmed
        for T_r after each fire.
-     - Row ``startup_fires`` (fires after settling, more than 0) and the regulation benches, which all start from a preset rail below V_F with the controller in reset. The logic bench case with `below` high through the release is not yet run, as the logic bench is not built.
+     - Row ``startup_fires`` (fires after settling, more than 0) and the regulation benches, which all start from a preset rail below V_F with the controller in reset. Row ``ctrl_first_fire`` holds the controller alone to a fire within 5 ns of the release with `below` held high, at every corner.
    * - DR2
      - With T_r = 2 T_p the comparator releases `below` after re-arm at ff_hot, so two transfers fire on
        one crossing and the ripple at 200 uA reaches 56 to 66 mV.
