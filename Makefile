@@ -12,7 +12,9 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETWORK_PNG := doc/mv_network_layout.png
 PYTHON_EXE ?= python3
 
-.PHONY: run sim names rtl layout layout-png test pytest signoff crossings clean
+STEPCHECK_OUT ?= build/stepcheck
+
+.PHONY: run sim names rtl smoke stepcheck layout layout-png test pytest signoff crossings clean
 
 # MAIN JOB
 run: BENCH = regulation
@@ -29,8 +31,20 @@ names:
 # CONTROLLER NETLIST
 rtl: $(CTRL_NETLIST)
 
-$(CTRL_NETLIST): rtl/mv_ctrl.sv scripts/synth_ctrl.tcl scripts/ctrl_netlist.py
+$(CTRL_NETLIST): rtl/mv_ctrl.sv scripts/synth_ctrl.tcl scripts/ctrl_netlist.py $(CONFIG)
 	python3 scripts/ctrl_netlist.py
+
+# LOGIC SMOKE RUN
+smoke:
+	mkdir -p build/smoke
+	iverilog -g2012 -o build/smoke/mv_ctrl_smoke.vvp tests/smoke/kit_cells.sv rtl/mv_ctrl.sv tests/smoke/mv_ctrl_smoke.sv
+	vvp -n build/smoke/mv_ctrl_smoke.vvp | tee build/smoke/mv_ctrl_smoke.log
+	grep -q "^SMOKE PASS" build/smoke/mv_ctrl_smoke.log
+
+# STEP CONTROL
+# The controller and regulation benches again with every step tolerance and the largest step halved.
+stepcheck: rtl
+	python3 scripts/stepcheck.py --out $(STEPCHECK_OUT)
 
 # DRAWN NETWORK
 layout: $(NETWORK_GDS)
@@ -67,4 +81,4 @@ crossings: rtl layout
 	@mkdir -p build; status=0; python3 scripts/crossings.py $(JOBS) > build/crossings.md || status=$$?; cat build/crossings.md; exit $$status
 
 clean:
-	rm -rf build/ctrl build/layout build/signoff build/crossings build/crossings.md
+	rm -rf build/ctrl build/layout build/signoff build/smoke build/stepcheck build/crossings build/crossings.md
