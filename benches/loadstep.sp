@@ -1,6 +1,8 @@
 Maevolt load stepping between 10 and 200 uA
 
 .param vpreset=1.63
+.param tolscale=1
+.csparam tolscale={tolscale}
 .param tfirst=5u
 .param tstop=19.5u
 .csparam tfirst={tfirst}
@@ -27,12 +29,21 @@ Iload vload 0 pwl(0 10u 5u 10u 5.02u 200u 7u 200u 7.02u 10u 11u 10u 11.02u 200u 
 
 .save v(vout) i(vsense) v(xdut.fire_a) v(xdut.fire_b) v(xdut.rescue_on_n)
 .option klu method=gear
-.tran 1n {tstop} 0 10n
+.tran 1n {tstop} 0 {10n*tolscale}
 .meas tran vout_min_v min v(vout) from={tfirst} to={tstop}
 
 .control
 set wr_singlescale
 set wr_vecnames
+
+* STEP CONTROL
+* tolscale below 1 tightens every tolerance of the step control and the largest step together.
+let reltol_value = 1e-3 * tolscale
+let abstol_value = 1e-12 * tolscale
+let vntol_value = 1e-6 * tolscale
+let chgtol_value = 1e-14 * tolscale
+option reltol=$&reltol_value abstol=$&abstol_value vntol=$&vntol_value chgtol=$&chgtol_value
+
 run
 wrdata loadstep.dat v(vout) i(vsense) v(xdut.fire_a) v(xdut.fire_b) v(xdut.rescue_on_n)
 quit

@@ -20,10 +20,11 @@ xdut vin 0 vout vref maevolt
 
 .save v(vout) v(vin) i(vsrc) v(xdut.below) v(xdut.fire_a) v(xdut.fire_b) v(xdut.rescue_on_n)
 + v(xdut.xctrl.phase) v(xdut.xctrl.done)
-.option klu method=gear
-* The step is held at 20 ns. With 50 ns steps the step across the fire comparator's trip failed to
-* converge, and the retry started the controller's latches and counter in a fired state, so it fired
-* ahead of `below`. The post-processing counts fires per crossing to expose any such fire.
+.option klu method=gear newtrunc
+* The step is held at 20 ns and truncation is judged on node voltages (newtrunc). With 50 ns steps the
+* step across the fire comparator's trip failed to converge, and the retry started the controller's
+* latches in a fired state, so it fired ahead of `below`. The post-processing counts fires per crossing
+* to expose any such fire.
 .csparam tstop={tstop}
 .tran 1n {tstop} 0 20n
 

@@ -104,10 +104,15 @@ seen in a run of the landed design.
        and the 50 mV separation was negative in 5 of 28 samples. In sample 5 of the mismatch run
        `below` never rises and the rescue switch cycles at about 3.5 MHz.
      - blocker
-     - The offset-setting devices of both comparators are sized from a mismatch budget, and the
-       thresholds are placed so that the fire threshold holds 1.58 to 1.75 V at 4.5 sigma and the
-       separation holds 5 sigma of the difference of the two offsets. No trim. See the thresholds note.
-     - Rows on the thresholds bench (forced rail, 30 samples at tt) and ``vout_mean_mismatch``.
+     - The offset-setting devices of both comparators are sized from a mismatch budget (input pair
+       W=12 L=2 in four fingers, mirror W=1 L=4, gain-stage clamp referred to a replica), and the
+       divider has 66 units with taps for V_F = 1.650 V and V_R = 1.584 V. The budget gives 6.3 mV
+       (fire), 6.6 mV (rescue) and 9.1 mV (separation) of sigma at the rail, so the fire threshold
+       at 4.5 sigma is 1.650 V +- 28 mV and 5 sigma of the separation is 46 mV of its 66 mV. No trim.
+       The rescue comparator has its own cell. See the thresholds note.
+     - Rows ``threshold_*`` on the thresholds bench (reference path alone, rail ramped, 30 samples
+       at tt) and ``vout_mean_mismatch``. The planted fault with the input pair back at its old size
+       fails ``threshold_fire_sigma``.
    * - DR11
      - The controller locks up. The toggle register was clocked by `go`, and only its own toggle ended
        `go`. A missed edge (seen at ss_cold after a cold start, and 0.8 us after a 10 to 200 uA load
@@ -115,9 +120,12 @@ seen in a run of the landed design.
        SPICE has no junction areas or wiring, so their internal nodes hold too little charge for the
        step control to see.
      - blocker
-     - Every kit cell of the controller is simulated with its extracted capacitance. The loop is built
-       so that no state waits for an edge that cannot come: the fire window ends by itself, and a
-       missed or runt edge costs at most one re-arm time. The controller uses sky130_fd_sc_hd cells only.
+     - Every kit cell of the controller is simulated with its extracted capacitance. The toggle
+       register is replaced by two latches, `phase` and `done`, and a ring of 13 a2111oi_0 cells
+       that runs only while `run = phase ^ done` is high and is counted by a 3-bit Johnson counter.
+       `go = below & ~run & ~last` ends by itself once `phase` has moved, and a runt `go` leaves
+       `phase` moved or unchanged, so no state waits for an edge and a missed edge costs at most
+       one re-arm time. See the controller note.
      - The controller bench at every corner (`below` held high through the reset release, a `below`
        pulse on the re-arm edge), rows ``loadsteps_mean`` and ``loadsteps_rescue`` at every corner,
        ``startup_fires``, and the step-control rerun of two benches recorded in the step-control note.
@@ -132,8 +140,9 @@ seen in a run of the landed design.
        extracted capacitance. The controller drew 11.7 uA from the rail (8.1 pJ a transfer, mostly the
        MIM loads of the delay chain) and the rescue comparator 2.0 uA.
      - major
-     - The controller is rebuilt from kit cells without MIM loads, and the rescue comparator has its
-       own cell at 1.5 uA. The energy per transfer is split in the README.
+     - The controller is rebuilt from 30 kit cells without MIM loads (2.9 pJ a transfer at tt against
+       8.1 pJ), and the rescue comparator has its own cell (1.1 uA against its budget of 1.5 uA).
+       The energy per transfer is split in the README.
      - Row ``efficiency`` at tt on the extracted network, against our own bar of 57 %.
    * - DR14
      - CI took about 196 CPU-minutes, with line-step runs near 400 s and the 200 uA start-up at 377 s.

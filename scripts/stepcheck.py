@@ -12,26 +12,27 @@ from maevolt import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/maevolt.toml"
-CORNER = "tt"
 HALVED = "tolscale=0.5"
 
 # BENCHES AND THEIR FIGURES
 # Each figure is compared as a count (equal), a voltage (within 1 mV) or a ratio (within 0.2 %).
 BENCHES = {
-    "ctrl": {
-        "at": [],
-        "waves": ["ctrl_fixed.dat", "ctrl_sweep.dat"],
-        "counts": ["lone_fires", "reset_stray_fires", "alternation_errors", "lockups", "sweep_trials",
-                   "sweep_runt_fires", "sweep_failures"],
-        "volts": [],
-        "ratios": ["tp_ns", "tr_ns", "tr_held_ns", "energy_pj"],
-    },
     "regulation": {
+        "corner": "tt",
         "at": ["iload=100u"],
         "waves": ["regulation.dat"],
         "counts": ["fires_per_crossing", "crossings", "rescue_activations"],
         "volts": ["vout_mean_v"],
         "ratios": ["efficiency_pct", "transfer_us"],
+    },
+    # The load steps at ss_cold are where the toggle register of the first controller lost its state.
+    "loadstep": {
+        "corner": "ss_cold",
+        "at": [],
+        "waves": ["loadstep.dat"],
+        "counts": ["steps", "rescue_after_step"],
+        "volts": ["vout_min_v", "steps_mean_v"],
+        "ratios": ["recovery_us"],
     },
 }
 VOLT_TOLERANCE = 1e-3
@@ -40,7 +41,7 @@ RATIO_TOLERANCE = 2e-3
 
 def simulate(bench, folder, halved):
     at = BENCHES[bench]["at"] + ([HALVED] if halved else [])
-    command = ["signoff", "sim", CONFIG, bench, "-j", "1", "--corner", CORNER, "--samples", "0", "--out", str(folder)]
+    command = ["signoff", "sim", CONFIG, bench, "-j", "1", "--corner", BENCHES[bench]["corner"], "--samples", "0", "--out", str(folder)]
     for item in at:
         command += ["--at", item]
     # signoff exits with 1 when a row is missed, which a row judged at a corner other than its own always is
@@ -110,7 +111,7 @@ def compare(bench, base_log, half_log):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Reruns the controller and regulation benches with halved step control")
+    parser = argparse.ArgumentParser(description="Reruns the regulation and load-step benches with halved step control")
     parser.add_argument("--out", default="build/stepcheck", help="folder of the four runs")
     parser.add_argument("--compare-only", action="store_true", help="compare the runs already in the folder")
     args = parser.parse_args()
@@ -131,7 +132,7 @@ def main():
         half_log = run_log(out / f"{bench}_halved", bench)
         rows, bench_failed = compare(bench, base_log, half_log)
         failed |= bench_failed
-        print(f"{bench} at {CORNER}: {base_log.parent} ({seconds[f'{bench}_default']:.0f} CPU s) against "
+        print(f"{bench} at {BENCHES[bench]['corner']}: {base_log.parent} ({seconds[f'{bench}_default']:.0f} CPU s) against "
               f"{half_log.parent} ({seconds[f'{bench}_halved']:.0f} CPU s)")
         for name, first, second, verdict in rows:
             print(f"  {name:28} {first!s:>14} {second!s:>14}  {verdict}")

@@ -129,7 +129,7 @@ The project needs the sign-off command `signoff`, ngspice 45, Yosys, the sky130A
 | `make run` | synthesises the controller and runs the regulation bench at the typical corner, printing its figures |
 | `make sim BENCH=loadstep CORNER=ss_cold` | one bench at one corner |
 | `make smoke` | a short Icarus run of the controller's RTL on delay models of its kit cells |
-| `make stepcheck` | reruns the controller and regulation benches at tt with halved step control and compares their figures |
+| `make stepcheck` | reruns the regulation bench (tt, 100 uA) and the load-step bench (ss_cold) with halved step control and compares their figures |
 | `make test` | the tests as CI runs them: pytest, then `signoff run` on each configuration in signoff/, then the open items |
 
 `.ci/run` installs what the tests use and calls `make test`.
