@@ -171,3 +171,12 @@ seen in a run of the landed design.
        fires ahead of `below`.
      - Rows ``quiescent_fires`` and ``fires_per_crossing``, and the step-control check (same fire
        counts with the tolerances and the largest step halved), recorded in the step-control note.
+   * - DR17
+     - With the resized comparators the fire comparator released `below` 40.9 ns after a fire at
+       ff_hot and 200 uA, after the controller had re-armed (35 ns). Two transfers fired on each
+       crossing and the ripple reached 52.2 mV.
+     - major
+     - The controller re-arms at the fifth counting edge of its ring (T_r = 120 stage delays, 44 ns
+       at ff_hot). The controller's energy rose to 3.41 pJ a transfer at tt.
+     - Rows ``ripple`` and ``rearm_margin`` at every corner, and ``ctrl_rearm_ff`` on the
+       controller bench.

@@ -66,7 +66,7 @@ module mv_ctrl #(
   end
 
   assign early = ~(count[1] | count[2]);   // until the second counting edge: T_p
-  assign last = count[1] & ~count[0];      // from the fourth counting edge: T_r
+  assign last = count[2] & ~count[1];      // from the fifth counting edge: T_r
 
   // FIRE PULSES
   assign pulse_a = phase & ~done & early;

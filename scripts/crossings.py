@@ -1,8 +1,12 @@
 #!/usr/bin/env python3
 """Run each block's bench at the crossings of the specification's ranges and print a Markdown table.
 
+With --reuse the logs of the last run in build/crossings/ are read again instead, and with
+--bench=NAME only that bench is simulated again.
+
 The configuration it simulates (build/crossings/maevolt.toml) is generated here from signoff/maevolt.toml:
-its library, kit cells and block benches, the block rows of both files, and the corners below.
+its library, kit cells and block benches, the block rows of both files that hold at every corner without
+mismatch, and the corners below.
 """
 
 import re
@@ -58,8 +62,9 @@ def configuration(root):
 
     rows = []
     for row in [*limits.get("spec", []), *design.get("spec", [])]:
-        if row["figure"].split(".")[0] in BLOCK_BENCHES and "samples" not in row:
-            rows.append({key: value for key, value in row.items() if key not in ("corners", "reason")})
+        # Rows bound to named corners and mismatch rows are left out.
+        if row["figure"].split(".")[0] in BLOCK_BENCHES and "samples" not in row and "corners" not in row:
+            rows.append(row)
 
     lines = ['kind = "models"', 'kit = "sky130"', "", "[models]",
              'no_liberty = "crossings of the block benches only"', "", "[library]"]
@@ -72,22 +77,34 @@ def configuration(root):
     return "\n".join(lines), rows
 
 
-def simulate(root, config, bench, corner):
+def simulate(root, config, bench, corner, reuse=False):
     folder = root / "build/crossings" / f"{bench}_{corner}"
-    result = subprocess.run(["signoff", "sim", str(config), bench, "--corner", corner, "-j", "1",
-                             "--samples", "0", "--out", str(folder)],
-                            cwd=root, capture_output=True, text=True)
-    (root / "build/crossings" / f"{bench}_{corner}.log").write_text(result.stdout + result.stderr)
+    log = root / "build/crossings" / f"{bench}_{corner}.log"
+    if reuse:
+        text = log.read_text()
+        code = int(text.rsplit("exit ", 1)[1]) if "\nexit " in text else 2
+    else:
+        result = subprocess.run(["signoff", "sim", str(config), bench, "--corner", corner, "-j", "1",
+                                 "--samples", "0", "--out", str(folder)],
+                                cwd=root, capture_output=True, text=True)
+        text, code = result.stdout + result.stderr, result.returncode
+        log.write_text(f"{text}\nexit {code}")
+    # signoff sim exits with 1 when a row is missed, which the table shows row by row.
+    if code == 1:
+        code = 0
     found = {}
-    for line in result.stdout.splitlines():
+    for line in text.splitlines():
         match = ROW_LINE.match(line)
         if match:
             found.setdefault(match.group(1), []).append((match.group(2), match.group(3)))
-    return bench, corner, result.returncode, found
+    return bench, corner, code, found
 
 
 def main(argv):
     root = Path(__file__).resolve().parent.parent
+    reuse = "--reuse" in argv
+    only = {item.split("=", 1)[1] for item in argv if item.startswith("--bench=")}
+    argv = [item for item in argv if item != "--reuse" and not item.startswith("--bench=")]
     jobs = int(argv[0]) if argv else 2
     text, rows = configuration(root)
     (root / "build/crossings").mkdir(parents=True, exist_ok=True)
@@ -96,7 +113,7 @@ def main(argv):
 
     cases = [(bench, corner[0]) for bench in BLOCK_BENCHES for corner in CROSSINGS]
     with ThreadPoolExecutor(jobs) as pool:
-        results = list(pool.map(lambda case: simulate(root, config, *case), cases))
+        results = list(pool.map(lambda case: simulate(root, config, *case, reuse or (only and case[0] not in only)), cases))
 
     failed = 0
     print("| Bench | Crossing | Row | Value | Status |")

@@ -122,13 +122,16 @@ The top level `maevolt` (cells/maevolt.spice) has the ports vin, vss, vout and v
 
 ## Running
 
-The project needs the sign-off command `signoff`, ngspice 45, Yosys, the sky130A PDK under `$PDK_ROOT`, and Python 3 with NumPy and pytest. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every item that failed is listed in signoff/pending.
+The project needs the sign-off command `signoff`, ngspice 45, Yosys, Icarus Verilog, Magic, Netgen, KLayout, the sky130A PDK under `$PDK_ROOT`, and Python 3 with NumPy and pytest. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every item that failed is listed in signoff/pending.
 
 | Command | What it does |
 |---|---|
 | `make run` | synthesises the controller and runs the regulation bench at the typical corner, printing its figures |
 | `make sim BENCH=loadstep CORNER=ss_cold` | one bench at one corner |
 | `make smoke` | a short Icarus run of the controller's RTL on delay models of its kit cells |
+| `make layout` | draws the flying-capacitor network in Magic from layout/mv_network.tcl into build/layout/mv_network.gds |
+| `make layout-png` | redraws doc/mv_network_layout.png from that layout |
+| `make crossings` | runs each block's bench at six crossings of the specification's ranges, recorded in doc/crossings.md |
 | `make stepcheck` | reruns the regulation bench (tt, 100 uA) and the load-step bench (ss_cold) with halved step control and compares their figures |
 | `make test` | the tests as CI runs them: pytest, then `signoff run` on each configuration in signoff/, then the open items |
 
@@ -140,9 +143,10 @@ The project needs the sign-off command `signoff`, ngspice 45, Yosys, the sky130A
 |---|---|
 | cells/ | hand-written SPICE subcircuits, one block a file; mv_divider.spice is typed out by scripts/gen_divider.py |
 | rtl/ | the controller in SystemVerilog |
-| scripts/ | the Yosys script and the converter that writes build/ctrl/mv_ctrl.spice, the divider generator |
+| layout/ | the Magic Tcl script that draws one flying-capacitor network from the kit's device generators |
+| scripts/ | the Yosys script and the converter that writes build/ctrl/mv_ctrl.spice, the divider generator, the layout picture, the crossings and step-control runs, and the run-time table |
 | benches/ | ngspice decks, one a bench; ctrl.sp runs the controller alone |
 | maevolt/ | the measurements that .meas cannot make (edge counts, settling), used as post-processing |
 | signoff/ | the configuration, the locked limits and the open items |
-| doc/ | the design review table, the controller note, the step-control check and a note for each design failure met |
-| tests/ | tests of the measurement code, with their inputs in tests/cases/ |
+| doc/ | the design review table, notes on the controller, the thresholds, the layout, the step-control check and the crossings, and a note for each design failure met |
+| tests/ | tests of the measurement code and scripts, with their inputs in tests/cases/, the planted faults in tests/faults/ and the controller's Icarus smoke run in tests/smoke/ |

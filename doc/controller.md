@@ -6,7 +6,7 @@ mv_ctrl turns the fire comparator's `below` into alternate fire pulses for the t
 
 The controller is idle with `phase = done`, so `run = phase ^ done` is low. While `below` is high and the controller is idle, `go` opens the `phase` latch, which takes `~done`. `run` then rises and closes the latch again, so `go` ends by itself after a few gate delays.
 
-`run` releases the reset of a 3-bit Johnson counter and starts a 13-stage ring of a2111oi_0 cells. The counter steps on each rising edge of the ring's third stage. The fire pulse of the network chosen by `phase` lasts until the second counting edge (T_p). At the fourth counting edge `last` opens the `done` latch, which takes `phase`. `run` falls, clears the counter and closes the latch, and the controller is armed again. A `below` that is still high fires the other network at once.
+`run` releases the reset of a 3-bit Johnson counter and starts a 13-stage ring of a2111oi_0 cells. The counter steps on each rising edge of the ring's third stage. The fire pulse of the network chosen by `phase` lasts until the second counting edge (T_p). At the fifth counting edge `last` opens the `done` latch, which takes `phase`. `run` falls, clears the counter and closes the latch, and the controller is armed again. A `below` that is still high fires the other network at once.
 
 | Signal | Kind | Meaning |
 |---|---|---|
@@ -16,9 +16,9 @@ The controller is idle with `phase = done`, so `run = phase ^ done` is low. Whil
 | go | below & ~run & ~last | gate of the `phase` latch |
 | count | 3 dfrtp_1, reset by ~run | laps of the ring since the fire |
 | early | ~(count[1] \| count[2]) | enables the fire pulse (T_p) |
-| last | count[1] & ~count[0] | gate of the `done` latch with `run` (T_r) |
+| last | count[2] & ~count[1] | gate of the `done` latch with `run` (T_r) |
 
-With the ring's stage delay d, the first counting edge from rest comes after 16 d and the next ones every 26 d, so T_p = 42 d and T_r = 94 d plus a few gate delays.
+With the ring's stage delay d, the first counting edge from rest comes after 16 d and the next ones every 26 d, so T_p = 42 d and T_r = 120 d plus a few gate delays. T_r ended at the fourth edge (94 d) in the first cut, which re-armed 2 ns before the fire comparator released at ff_hot and 200 uA, so two transfers fired on each crossing and the ripple reached 52.2 mV (run full1 below). One more lap re-arms 5.7 ns after the release there.
 
 | Port | Direction | Meaning |
 |---|---|---|
@@ -29,35 +29,23 @@ With the ring's stage delay d, the first counting edge from rest comes after 16 
 
 ## Results
 
-The controller bench loads each fire line with 40 fF of wire and a network's level shifter, and meters the controller's own supply at the corner's vrail. Figures are from `signoff sim signoff/maevolt.toml ctrl --corner CORNER` in the run folders ctrl_default (tt, made by the step-control check), ctrl_ss_final and ctrl_ff_final.
+The controller bench loads each fire line with 40 fF of wire and a network's level shifter, and meters the controller's own supply at the corner's vrail. Figures are from `signoff sim` of the ctrl bench at each corner through a scratch copy of signoff/maevolt.toml with the same cells and benches (run folders ctrl5_tt, ctrl5_ss_cold and ctrl5_ff_hot). Each run takes about 100 CPU s.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| T_p from rest (ns) | 23.2 | 42.4 | 14.9 |
-| T_r from rest (ns) | 54.3 | 98.6 | 35.1 |
-| T_r back to back (ns) | 55.4 | 101.2 | 35.5 |
-| longest fire pulse against T_p (%) | 106.2 | 107.8 | 104.4 |
-| first fire after the reset release with `below` held (ns) | 1.21 | 1.96 | 0.81 |
-| fire pulse left after rst_n falls (ns) | 0.70 | 1.03 | 0.54 |
-| energy a transfer (pJ) | 2.91 | 2.54 | 3.55 |
-| trials of the edge sweep that fired at the re-arm edge | 9 of 21 | 8 of 21 | 11 of 21 |
+| T_p from rest (ns) | 23.1 | 42.2 | 14.9 |
+| T_r from rest (ns) | 68.0 | 124.3 | 43.8 |
+| T_r back to back (ns) | 69.1 | 126.2 | 44.2 |
+| longest fire pulse against T_p (%) | 105.8 | 108.0 | 103.9 |
+| first fire after the reset release with `below` held (ns) | 1.21 | 1.96 | 0.82 |
+| fire pulse left after rst_n falls (ns) | 0.67 | 1.06 | 0.54 |
+| energy a transfer (pJ) | 3.41 | 2.98 | 4.19 |
+| trials of the edge sweep that fired at the re-arm edge | 10 of 21 | 10 of 21 | 9 of 21 |
 | lock-ups, stray fires, alternation errors, sweep failures | 0 | 0 | 0 |
-| CPU time of the run (s) | 104 | 96 | 103 |
 
-A back-to-back fire pulse is up to 8 % longer than one from rest, because the ring then goes on from its last lap instead of starting from rest. T_p at ff_hot is 2 ns shorter than with the previous controller. The network bench at ff_hot with a 15 ns pulse still delivers 93.8 % of the ideal charge (run network_ff_tp15, row network_charge).
+A back-to-back fire pulse is up to 8 % longer than one from rest, because the ring then goes on from its last lap instead of starting from rest. T_p at ff_hot is 2 ns shorter than with the previous controller, and the network bench at ff_hot with a 15 ns pulse still delivers 93.8 % of the ideal charge (run network_ff_tp15, row network_charge). The fifth lap costs 0.5 pJ a transfer at tt (2.91 pJ with four laps), and the row on the controller's energy was moved from 3.2 to 3.5 pJ with it. The efficiency rows hold at 57 % and 55 % with it (58.9 % at 100 uA and tt on the schematic network, run reg5_tt100).
 
-The whole circuit regulates with the new controller. The regulation runs at tt are from `signoff sim signoff/maevolt.toml regulation --corner tt --out /tmp/ctrl/reg_tt` (413 CPU s for the three loads, 132 s of them at 100 uA), and the one at ss_cold from run reg_ss_10u (144 CPU s).
-
-| Figure | tt 10 uA | tt 100 uA | tt 200 uA | ss_cold 10 uA |
-|---|---|---|---|---|
-| rail mean (V) | 1.6610 | 1.6579 | 1.6548 | 1.6554 |
-| ripple, peak to peak (mV) | 22.7 | 20.1 | 18.1 | 14.5 |
-| efficiency over whole transfers (%) | 34.4 | 58.9 | 61.3 | 43.3 |
-| fires per crossing, worst | 1 | 1 | 1 | 1 |
-| re-arm time less the comparator's release, worst fire (ns) | 37.1 | 29.6 | 22.5 | 60.8 |
-| fires of A and B | 13, 12 | 13, 12 | 13, 12 | 13, 9 |
-
-The efficiency at 100 uA and tt rose from 55.0 % to 58.9 %. At ss_cold network A fired twice in a row once, at 5.24 us, because the `done` latch flipped in the step across the fire comparator's trip with its gate closed. This is the simulator effect described in the step-control note, and the controller bench shows no alternation error at any corner. In the whole circuit at ss_cold the rail sits near 1.655 V, well above the bench's 1.58 V, so T_r is 80 ns there against the comparator's release after 19 ns.
+The whole circuit regulates with this controller at every corner and load. Its figures are in the README, from the CI run.
 
 The controller contains 30 cells and 323 transistors, 130 of them in the ring.
 
