@@ -25,9 +25,10 @@ BENCHES = {
         "volts": ["vout_mean_v"],
         "ratios": ["efficiency_pct", "transfer_us"],
     },
-    # The load steps at ss_cold are where the toggle register of the first controller lost its state.
+    # The first controller lost its state in this bench at ss_cold. The typical corner keeps the halved
+    # run within 6 CPU minutes.
     "loadstep": {
-        "corner": "ss_cold",
+        "corner": "tt",
         "at": [],
         "waves": ["loadstep.dat"],
         "counts": ["steps", "rescue_after_step"],

@@ -132,7 +132,7 @@ The project needs the sign-off command `signoff`, ngspice 45, Yosys, Icarus Veri
 | `make layout` | draws the flying-capacitor network in Magic from layout/mv_network.tcl into build/layout/mv_network.gds |
 | `make layout-png` | redraws doc/mv_network_layout.png from that layout |
 | `make crossings` | runs each block's bench at six crossings of the specification's ranges, recorded in doc/crossings.md |
-| `make stepcheck` | reruns the regulation bench (tt, 100 uA) and the load-step bench (ss_cold) with halved step control and compares their figures |
+| `make stepcheck` | reruns the regulation bench (100 uA) and the load-step bench at tt with halved step control and compares their figures |
 | `make test` | the tests as CI runs them: pytest, then `signoff run` on each configuration in signoff/, then the open items |
 
 `.ci/run` installs what the tests use and calls `make test`.
