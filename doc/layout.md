@@ -91,7 +91,7 @@ The whole circuit was run with the extracted network in both instances and with 
 | Mean time a transfer (us) | 0.434 | 0.422 |
 | CPU (s) | 196 | 239 |
 
-CPU times on this shared machine vary with its load. An earlier extracted run, beside the schematic run, took 284 s.
+CPU times on this shared machine vary with its load. An earlier extracted run, beside the schematic run, took 284 s. These runs still had the first controller with its delay chain (8.1 pJ a transfer). With the latch-pair controller the efficiency at 100 uA and tt on the extracted network is the README's figure, from the CI run.
 
 Two more whole-circuit cases on the extracted network keep their rows:
 
