@@ -1,0 +1,49 @@
+#!/usr/bin/env python3
+"""The README's results table: signoff's spec/table.md with the netlist that each row's bench simulates.
+
+Usage: python3 scripts/readme_results.py build/signoff/maevolt/spec/table.md
+"""
+
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+WHOLE = "whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic"
+NETLISTS = {
+    "regulation": WHOLE, "quiescent": WHOLE, "loadstep": WHOLE, "linestep": WHOLE, "startup": WHOLE,
+    "network": "network drawn and extracted",
+    "ctrl": "controller's kit cells extracted",
+    "bias": "schematic", "comparator": "schematic", "rescue": "schematic", "start": "schematic",
+    "thresholds": "schematic",
+}
+
+
+def rows_by_about():
+    design = tomllib.load(open(ROOT / "signoff/maevolt.toml", "rb"))
+    limits = tomllib.load(open(ROOT / design["include"], "rb"))
+    return {row["about"]: row for row in [*limits.get("spec", []), *design.get("spec", [])]}
+
+
+def main(argv):
+    if len(argv) != 1:
+        print(__doc__.strip().splitlines()[-1], file=sys.stderr)
+        return 2
+    lines = Path(argv[0]).read_text().strip().splitlines()
+    if len(lines) < 3 or not lines[0].startswith("| Row |"):
+        raise SystemExit(f"readme_results: {argv[0]} is not a signoff table")
+    rows = rows_by_about()
+    print(lines[0] + " Netlist |")
+    print(lines[1] + "---|")
+    for line in lines[2:]:
+        about = line.split("|")[1].strip()
+        if about not in rows:
+            raise SystemExit(f"readme_results: no row is about '{about}'")
+        bench = rows[about]["figure"].split(".")[0]
+        netlist = NETLISTS.get(bench, "none: not built")
+        print(f"{line} {netlist} |")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

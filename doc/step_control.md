@@ -69,4 +69,14 @@ Counts agree between the two regulation runs, but that does not make every fire 
 
 Each early fire comes at the step in which the fire comparator begins to trip. In qdbg_tt (a development copy of the no-load bench with the controller's nets written out) the 50 ns step from 50.521 us failed to converge, ngspice cut it twice by a factor of 8, and the point it accepted 0.78 ns later had `phase`, `run` and the first counter bit high while `below` and `go` were still at 0 V. The accepted point lies far from anything the circuit can reach in 0.78 ns, so we take it that the retry started from the iterate that failed, and extracted capacitance cannot help there. More Newton iterations (itl4 = 50, run q_itl50) and backward Euler (maxord = 1, run q_be) did not change it. A largest step of 20 ns removed it over the first 56 us (run q_qmax=20n) but not over the whole bench.
 
-The no-load bench now holds its step at 20 ns, which keeps every pulse whole (run quiescent_tt20, 297 CPU s). Its row quiescent_fires still reads 2, because some crossings have no edge of `below`.
+The no-load bench now holds its step at 20 ns, which keeps every pulse whole (run quiescent_tt20, 297 CPU s). That run's row quiescent_fires still read 2, because some crossings had no edge of `below`.
+
+Three more settings of the no-load bench were run at tt through a scratch configuration with the same cells.
+
+| Run | Setting | CPU (s) | Result |
+|---|---|---|---|
+| qnt50 | 50 ns, truncation on node voltages (newtrunc) | 82 | fires with no crossing, no figure |
+| qnt | 20 ns, newtrunc | 193 | quiescent_fires 1, iin_ua 4.94 uA, but 4 of 10 fires 3 to 14 ns ahead of `below` |
+| qntc | 20 ns, chgtol 1 fC and trtol 1 | more than 294 | stopped before its end, over the budget of one run |
+
+In qnt the flip still comes in the step across the comparator's trip (for example `phase` falls from 1.65 V to 0.2 V in 0.3 ns at 143.099 us with `below` at 0 V). The post-processing opens each crossing 20 ns ahead of its edge, so such a fire is counted with its own crossing. The no-load bench in CI runs as qnt does.
