@@ -24,91 +24,119 @@ Two identical flying-capacitor networks rest in their series phase between the r
 
 ## Results
 
-Every figure below is from the schematic, which is transistor-level SPICE with estimated wire loads. Nothing is drawn or extracted yet, and no figure comes from the model, which does not exist yet. The table is the one that `signoff run signoff/maevolt.toml` wrote (build/signoff/maevolt/spec/table.md) in the clean-clone CI run of 2026-12-24 described below. Rows marked missed or not measured are listed with their reasons in signoff/pending.
+The table is the one that `signoff run signoff/maevolt.toml` wrote (build/signoff/maevolt/spec/table.md) in the clean-clone CI run of 2026-12-24 described below, with a column added by scripts/readme_results.py that names the netlist each row was simulated on. signoff says "on the schematic" whenever any block of a run comes from its schematic. In every whole-circuit row both flying-capacitor networks are the drawn and extracted mv_network (capacitance only) and the controller's kit cells are the kit's extracted layouts, while the comparators, divider, bias, start-up, rescue switch and output capacitor are schematics. No figure comes from the model, which does not exist yet. The rows not measured are the model, the controller's logic bench and reset test, and the controller's flow, which signoff/pending lists as not built.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Rail mean at 100 uA, whole circuit, typical | at least 1.58, at most 1.75 | 1.6573 | V | tt iload=100u | 1.6573 | 1.6573 | met on the schematic |
-| Rail mean at 100 uA, whole circuit, every corner | at least 1.58, at most 1.75 | 1.6516 | V | ss_cold iload=100u | 1.6516 | 1.6635 | met on the schematic |
-| Rail mean at 10 and 200 uA | at least 1.58, at most 1.75 | 1.6495 | V | ss_cold iload=200u | 1.6495 | 1.6658 | met on the schematic |
-| Rail mean at 10 and 200 uA over the mismatch run | at least 1.58, at most 1.75 |  | V |  |  |  | not measured |
-| Rail ripple peak to peak at 200 uA | at most 50 | 27.183 | mV | ff_hot iload=200u | 10.707 | 27.183 | met on the schematic |
-| Efficiency at 100 uA and 3.3 V over whole transfers | at least 55 | 55.011 | % | tt iload=100u | 55.011 | 55.011 | met on the schematic |
-| Input current at no load and 3.3 V | at most 10 | 6.8193 | uA | tt | 6.8193 | 6.8193 | met on the schematic |
-| Lowest rail in a 10 to 200 uA load step with 20 ns edges | at least 1.52 | 1.6158 | V | ss_cold | 1.6158 | 1.6462 | met on the schematic |
-| Time from the load step until the rail is back above 1.58 V | at most 2 | 0 | us | tt | 0 | 0 | met on the schematic |
-| Shift of the rail mean for a 3.6 to 3.0 V input fall in 1 us | at most 40 | 9.6626 | mV | tt iload=10u | 8.1306 | 9.6626 | met on the schematic |
-| Time from the start of a 20 us input ramp until the rail stays within 1.58 to 1.75 V | at most 50 | 29.548 | us | ss_cold iload=200u | 19.027 | 29.548 | met on the schematic |
-| Time after the end of the input ramp until the bias current is within 10 % of its settled value | at most 5 | 0 | us | tt tramp=20u | 0 | 0 | met on the schematic |
-| Model against transistors, rail mean at 100 uA | at most 10 |  | mV |  |  |  | not measured |
-| Model efficiency at 100 uA and 3.0 V | at least 65 |  | % |  |  |  | not measured (stretch) |
-| Controller bench failures against its reference model | at most 0 |  |  |  |  |  | not measured |
-| Unknown controller outputs after reset, in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Worst slack of the routed controller at the slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst slack of the routed controller at the fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Routing and DRC violations of the routed controller | at most 0 |  |  |  |  |  | not measured |
-| Transfers fired per crossing of the fire threshold at 10 uA | at least 1, at most 1 | 1 |  | tt iload=10u | 1 | 1 | met on the schematic |
-| Transfers fired per crossing of the fire threshold at no load | at least 1, at most 1 | 3 |  | tt | 3 | 3 | missed on the schematic |
-| Rescue switch turn-ons over the measured transfers at 100 uA | at most 0 | 0 |  | tt iload=100u | 0 | 0 | met on the schematic |
-| Highest rail in a cold start from a 20 us ramp | at most 1.75 | 1.681 | V | ff_hot iload=10u | 1.6106 | 1.681 | met on the schematic |
-| Network transfers after the rail has settled in a cold start | at least 1 | 0 |  | ss_cold iload=10u | 0 | 70 | missed on the schematic |
-| Re-arm time less the fire comparator's release, worst fire at 10 uA | at least 5 | 33.348 | ns | ff_hot iload=10u | 33.348 | 66.857 | met on the schematic |
-| Rail when rst_n rises, VREF arriving 30 us after the start of the input ramp | at least 1.5 | 1.6089 | V | ss_cold iload=10u vref_rise=2u vref_start=30u | 1.6089 | 1.6219 | met on the schematic |
-| Lowest flying-capacitor node of one network | at least -0.3 | -0.23626 | V | tt | -0.23626 | -0.22528 | met on the schematic |
-| Highest flying-capacitor node of one network, above VIN | at most 0.3 | 0.13021 | V | ss_cold | 0.12679 | 0.13021 | met on the schematic |
-| Charge per transfer against 3 C_f (V_IN - 1.5 V_OUT) at the corner's C_f | at least 90 | 93.71 | % | ss_cold | 93.71 | 96.908 | met on the schematic |
-| Fire comparator delay through the divider, rail falling at 0.1 mV/ns | at most 100 | 57.14 | ns | ss_cold | 20.05 | 57.14 | met on the schematic |
-| Fire comparator recovery after a 25 mV rail step | at most 50 | 15.08 | ns | ff_hot | 14.89 | 15.08 | met on the schematic |
-| Rescue switch current with the rail at 0 V | at least 0.5, at most 2 | 0.9409 | mA | ss_cold | 0.9409 | 1.1073 | met on the schematic |
-| Rescue switch current with the rail at 1.6 V | at least 0.5, at most 2 | 0.87464 | mA | ss_cold | 0.87464 | 1.0444 | met on the schematic |
-| Input at which vin_ok rises on a slow ramp | at most 2.9 | 2.7692 | V | ss_cold | 2.5638 | 2.7692 | met on the schematic |
-| Highest vin_ok while VREF has not yet arrived | at most 0.3 | 0.058132 | V | ss_cold | 0.027254 | 0.058132 | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| Rail mean at 100 uA, whole circuit, typical | at least 1.58, at most 1.75 | 1.657 | V | tt iload=100u | 1.657 | 1.657 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| Rail mean at 100 uA, whole circuit, every corner | at least 1.58, at most 1.75 | 1.6523 | V | ss_cold iload=100u | 1.6523 | 1.6625 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| Rail mean at 10 and 200 uA | at least 1.58, at most 1.75 | 1.6519 | V | ss_cold iload=200u | 1.6519 | 1.6674 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| Rail mean at 10 and 200 uA over the mismatch run | at least 1.58, at most 1.75 | 1.6406 | V | tt iload=200u sample 8 | 1.6406 | 1.6688 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| Rail ripple peak to peak at 200 uA | at most 50 | 34.614 | mV | tt iload=200u | 18.504 | 34.614 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| Efficiency at 100 uA and 3.3 V over whole transfers | at least 55 | 58.86 | % | tt iload=100u | 58.86 | 58.86 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| Input current at no load and 3.3 V | at most 10 | 4.9479 | uA | tt | 4.9479 | 4.9479 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| Lowest rail in a 10 to 200 uA load step with 20 ns edges | at least 1.52 | 1.6413 | V | ss_cold | 1.6413 | 1.6433 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| Time from the load step until the rail is back above 1.58 V | at most 2 | 0 | us | tt | 0 | 0 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| Shift of the rail mean for a 3.6 to 3.0 V input fall in 1 us | at most 40 | 9.1511 | mV | ss_cold iload=10u | 2.15 | 9.1511 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| Time from the start of a 20 us input ramp until the rail stays within 1.58 to 1.75 V | at most 50 | 40.307 | us | ss_cold iload=200u | 19.199 | 40.307 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| Time after the end of the input ramp until the bias current is within 10 % of its settled value | at most 5 | 0 | us | tt tramp=20u | 0 | 0 | met on the schematic | schematic |
+| Model against transistors, rail mean at 100 uA | at most 10 |  | mV |  |  |  | not measured | none: not built |
+| Model efficiency at 100 uA and 3.0 V | at least 65 |  | % |  |  |  | not measured (stretch) | none: not built |
+| Controller bench failures against its reference model | at most 0 |  |  |  |  |  | not measured | none: not built |
+| Unknown controller outputs after reset, in Icarus | at most 0 |  |  |  |  |  | not measured | none: not built |
+| Worst slack of the routed controller at the slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured | none: not built |
+| Worst slack of the routed controller at the fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured | none: not built |
+| Routing and DRC violations of the routed controller | at most 0 |  |  |  |  |  | not measured | none: not built |
+| Transfers fired per crossing of the fire threshold at 10 uA | at least 1, at most 1 | 1 |  | tt iload=10u | 1 | 1 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| Transfers fired per crossing of the fire threshold at no load | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| Efficiency at 100 uA and 3.3 V, 2 points clear of the specification's 55 % | at least 57 | 58.86 | % | tt iload=100u | 58.86 | 58.86 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| Rescue switch turn-ons over the measured transfers at 100 uA | at most 0 | 0 |  | tt iload=100u | 0 | 0 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| Rail mean over three load steps between 10 and 200 uA, from the first transfer after the first step | at least 1.58, at most 1.75 | 1.6552 | V | ss_cold | 1.6552 | 1.6646 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| Rescue switch turn-ons from the first of three load steps between 10 and 200 uA on | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| Highest rail in a cold start from a 20 us ramp | at most 1.75 | 1.6822 | V | ff_hot iload=10u | 1.6524 | 1.6822 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| Network transfers after the rail has settled in a cold start | at least 1 | 9 |  | tt iload=10u | 9 | 14 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| Re-arm time less the fire comparator's release, worst fire at 10 uA | at least 5 | 25.256 | ns | ff_hot iload=10u | 25.256 | 61.654 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| Rail when rst_n rises, VREF arriving 30 us after the start of the input ramp | at least 1.5 | 1.6059 | V | ss_cold iload=10u vref_rise=2u vref_start=30u | 1.6059 | 1.6222 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| Bias sink current when bias_ok rises, as a share of its settled value | at least 1 | 1.2981 | % | ff_hot tramp=1m | 1.2981 | 99.887 | met on the schematic | schematic |
+| Rail when rst_n rises, VREF rising with VIN over a 20 us ramp | at least 1.5 | 1.5511 | V | ff_hot iload=10u | 1.5511 | 1.6136 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| Highest rail in a start on a 1 ms input ramp from its operating point at 2.3 V, VREF present | at most 1.75 | 1.6301 | V | ss_cold iload=10u tmark=1u tramp=1m vfrom=2.3 vref0=1.2 | 1.614 | 1.6301 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| Rail when rst_n rises in a start on a 1 ms input ramp from its operating point at 2.3 V, VREF present | at least 1.5 | 1.6036 | V | ss_cold iload=10u tmark=1u tramp=1m vfrom=2.3 vref0=1.2 | 1.6036 | 1.6138 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| Network transfers after the rail has settled in a start on a 1 ms input ramp from 2.3 V | at least 1 | 9 |  | tt iload=10u tmark=1u tramp=1m vfrom=2.3 vref0=1.2 | 9 | 9 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| Lowest flying-capacitor node of one network | at least -0.3 | -0.2962 | V | ff_hot | -0.2962 | -0.27697 | met | network drawn and extracted |
+| Highest flying-capacitor node of one network, above VIN | at most 0.3 | 0.14529 | V | ss_cold | 0.13217 | 0.14529 | met | network drawn and extracted |
+| Charge per transfer against 3 C_f (V_IN - 1.5 V_OUT) at the corner's C_f | at least 90 | 95.091 | % | ss_cold | 95.091 | 100.93 | met | network drawn and extracted |
+| Fire comparator delay through the divider, rail falling at 0.1 mV/ns | at most 100 | 63.54 | ns | tt | 59.02 | 63.54 | met on the schematic | schematic |
+| Fire comparator recovery after a 25 mV rail step | at most 50 | 38.97 | ns | ff_hot | 30.69 | 38.97 | met on the schematic | schematic |
+| Rescue switch current with the rail at 0 V | at least 0.5, at most 2 | 0.9409 | mA | ss_cold | 0.9409 | 1.1073 | met on the schematic | schematic |
+| Rescue switch current with the rail at 1.6 V | at least 0.5, at most 2 | 0.87464 | mA | ss_cold | 0.87464 | 1.0444 | met on the schematic | schematic |
+| Input at which vin_ok rises on a slow ramp | at most 2.9 | 2.69 | V | ss_cold | 2.4982 | 2.69 | met on the schematic | schematic |
+| Highest vin_ok while VREF has not yet arrived | at most 0.3 | 0.058144 | V | ss_cold | 0.026836 | 0.058144 | met on the schematic | schematic |
+| Controller alone, first fire after the reset release with below held high | at most 5 | 1.9646 | ns | ss_cold | 0.81514 | 1.9646 | met | controller's kit cells extracted |
+| Controller alone, fires on the network that fired last, or not on A first after a reset | at most 0 | 0 |  | tt | 0 | 0 | met | controller's kit cells extracted |
+| Controller alone, pulses of below that fire nothing within one re-arm time | at most 0 | 0 |  | tt | 0 | 0 | met | controller's kit cells extracted |
+| Controller alone, trials of the re-arm edge sweep with a missing, extra or misplaced fire | at most 0 | 0 |  | tt | 0 | 0 | met | controller's kit cells extracted |
+| Controller alone, the sweep fires at the re-arm edge in some trials and not in others | at least 1 | 1 |  | tt | 1 | 1 | met | controller's kit cells extracted |
+| Controller alone, fires for a lone pulse of below | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met | controller's kit cells extracted |
+| Controller alone, fires after a reset in mid-pulse and before the next pulse of below | at most 0 | 0 |  | tt | 0 | 0 | met | controller's kit cells extracted |
+| Controller alone, end of the fire pulse after rst_n falls in mid-pulse | at most 3 | 1.0647 | ns | ss_cold | 0.54299 | 1.0647 | met | controller's kit cells extracted |
+| Controller alone, transfer pulse T_p | at least 14, at most 60 | 14.944 | ns | ff_hot | 14.944 | 42.166 | met | controller's kit cells extracted |
+| Controller alone, shortest fire pulse against T_p | at least 95 | 99.351 | % | tt | 99.351 | 99.984 | met | controller's kit cells extracted |
+| Controller alone, longest fire pulse against T_p | at most 110 | 107.96 | % | ss_cold | 103.94 | 107.96 | met | controller's kit cells extracted |
+| Controller alone, largest change of the back-to-back re-arm time with below held | at most 5 | 1.6753 | % | ss_cold | 1.1336 | 1.6753 | met | controller's kit cells extracted |
+| Controller alone, re-arm time T_r from rest, typical | at least 34 | 67.987 | ns | tt | 67.987 | 67.987 | met | controller's kit cells extracted |
+| Controller alone, re-arm time T_r from rest, ss_cold | at least 82 | 124.34 | ns | ss_cold | 124.34 | 124.34 | met | controller's kit cells extracted |
+| Controller alone, re-arm time T_r from rest, ff_hot | at least 23 | 43.846 | ns | ff_hot | 43.846 | 43.846 | met | controller's kit cells extracted |
+| Controller alone, energy a transfer from the rail, typical | at most 3.5 | 3.4101 | pJ | tt | 3.4101 | 3.4101 | met | controller's kit cells extracted |
+| Fire threshold at the rail, mean of the mismatch run | at least 1.646, at most 1.654 | 1.651 | V | tt, mean of 30 samples | 1.651 | 1.651 | met on the schematic | schematic |
+| Fire threshold at the rail, sigma of the mismatch run | at most 0.0145 | 0.0066841 | V | tt, sigma of 30 samples | 0.0066841 | 0.0066841 | met on the schematic | schematic |
+| Fire threshold at the rail, every sample of the mismatch run | at least 1.61, at most 1.69 | 1.6361 | V | tt sample 5 | 1.6361 | 1.6632 | met on the schematic | schematic |
+| Rescue threshold at the rail, every sample of the mismatch run | at least 1.55, at most 1.62 | 1.5995 | V | tt sample 28 | 1.5784 | 1.5995 | met on the schematic | schematic |
+| Fire less rescue threshold, sigma of the mismatch run | at most 13 | 7.9139 | mV | tt, sigma of 30 samples | 7.9139 | 7.9139 | met on the schematic | schematic |
+| Fire less rescue threshold, every sample of the mismatch run | at least 30 | 36.7 | mV | tt sample 5 | 36.7 | 77.587 | met on the schematic | schematic |
+| Fire threshold at the rail without mismatch | at least 1.64, at most 1.66 | 1.6526 | V | ff_hot | 1.6503 | 1.6526 | met on the schematic | schematic |
+| Fire less rescue threshold without mismatch | at least 50, at most 80 | 66.098 | mV | ff_hot | 65.8 | 66.098 | met on the schematic | schematic |
 
-Note that the start-up time at ss_cold is met by the rescue switch alone. In that run the controller never fires after the reset release, which the row startup_fires catches and signoff/pending explains. The efficiency at 100 uA meets its limit by 0.01 %.
+The drawn network has a configuration of its own. `signoff run signoff/mv_network.toml` ended in SIGNOFF PASS in the same CI run: zero DRC errors with the kit's KLayout deck and Magic, an LVS match, a capacitance-only extraction, its own row on the charge per transfer at 95.1 to 100.9 % of the ideal over tt, ss_cold and ff_hot (limit 90 %) on the extracted netlist, and its planted fault caught by LVS. The layout, its matching and its extracted capacitances are in the layout note (doc/layout.md), and a picture is in doc/mv_network_layout.png.
 
-Figures of the same run that no row holds, at tt:
+### Energy a transfer
 
-| Figure | 10 uA | 100 uA | 200 uA |
-|---|---|---|---|
-| Rail mean (V) | 1.660 | 1.657 | 1.654 |
-| Ripple, peak to peak (mV) | 23.1 | 20.7 | 18.6 |
-| Efficiency over whole transfers (%) | 32.7 | 55.0 | 57.1 |
-| Mean time a transfer (us) | 3.82 | 0.418 | 0.211 |
-| Fires per crossing, worst | 1 | 1 | 1 |
-| Rescue activations | 0 | 0 | 0 |
-| Re-arm margin, worst fire (ns) | 45.2 | 38.2 | 31.7 |
+The split below is made by scripts/energy_split.py from the same CI run, at 100 uA and tt, where a transfer lasts 0.466 us. The load's share is the efficiency (58.86 %). The ratio's share is the charge-sharing loss of an ideal 2/3 network at this rail, 3.3 V × 2/3 × Q less 1.65 V × Q. The drives come from the network bench on the extracted network, and read about 5 pJ high, because Magic's sky130A rules count the MIM capacitors' metal4 coupling on top of the MIM devices (see the layout note), which is why the rest comes out slightly negative. The controller's share is what the controller bench meters from the rail (3.41 pJ, 2.91 pJ before the re-arm time was lengthened by one lap).
+
+| Part | pJ a transfer | Share (%) |
+|---|---|---|
+| delivered to the load | 77.3 | 58.9 |
+| charge sharing of the 2/3 ratio | 25.3 | 19.3 |
+| drives of the network (level shifter, phase order, drivers) | 18.7 | 14.2 |
+| controller, from the rail | 3.4 | 2.6 |
+| no-load input current over one transfer interval | 7.6 | 5.8 |
+| rest (switch conduction, rescue path, and what the no-load current counts twice) | -1.0 | -0.8 |
+| from the input in all | 131.4 | 100.0 |
 
 ### CPU time
 
-Each whole-circuit run is one ngspice thread. The seconds below are the wall time of each typical-corner run in the same clean-clone run on this 8-core machine, with eight runs sharing the cores, so they bound the CPU time from above. Transfers are counted from the saved fire edges. The regulation runs at tt stay within the budget of 180 s of one thread. The line-step and heavy-load start-up runs do not, which stands in signoff/pending.
+Each simulation run is one ngspice thread. The seconds below are the wall time of each run in the same CI run (scripts/run_times.py on build/signoff/maevolt and build/signoff/mv_network), with no more runs than the 8 cores, so they bound each run's CPU time from above. Whole-circuit benches stop on counts of transfers (4 to settle and 8 measured, each network firing four times; 8 a side of the line step; 8 after the reset release in a start-up).
 
-| Bench | Condition | Seconds | Transfers | Seconds a transfer |
-|---|---|---|---|---|
-| bias | tramp_1m | 2 | - | - |
-| bias | tramp_20u | 2 | - | - |
-| comparator | - | 28 | - | - |
-| linestep | iload_10u | 417 | 62 | 6.7 |
-| linestep | iload_200u | 399 | 68 | 5.9 |
-| loadstep | - | 117 | - | - |
-| network | - | 8 | - | - |
-| quiescent | - | 154 | 22 | 7.0 |
-| regulation | iload_100u | 155 | 25 | 6.2 |
-| regulation | iload_10u | 178 | 25 | 7.1 |
-| regulation | iload_200u | 146 | 25 | 5.9 |
-| rescue | - | 3 | - | - |
-| start | - | 21 | - | - |
-| startup | iload_10u | 96 | 12 | 8.0 |
-| startup | iload_10u_vref_rise_2u_vref_start_30u | 63 | 8 | 7.9 |
-| startup | iload_200u | 377 | 65 | 5.8 |
+| Bench | Runs | Longest (s) | Minutes in all |
+|---|---|---|---|
+| regulation | 9 | 88 (ss_cold, 10 uA) | 11.3 |
+| regulation, mismatch samples | 20 | 97 (tt, 10 uA, sample 10) | 26.1 |
+| linestep | 6 | 225 (ff_hot, 10 uA) | 21.7 |
+| startup | 12 | 84 (ff_hot, 10 uA) | 12.5 |
+| loadstep | 3 | 269 (ss_cold) | 10.2 |
+| quiescent | 1 | 157 (tt) | 2.6 |
+| ctrl | 3 | 105 (ss_cold) | 5.2 |
+| comparator | 3 | 59 (ss_cold) | 2.5 |
+| thresholds, with mismatch samples and the planted fault | 63 | 4 | 3.2 |
+| network, in both configurations | 6 | 15 (ff_hot) | 1.3 |
+| start, bias, rescue | 12 | 22 (start, tt) | 1.3 |
 
-The whole `.ci/run` took 1469 s of wall time in a fresh clone (same date, ending in SIGNOFF OPEN).
-
+The 138 runs took 98.1 minutes in all and the longest 269 s. The whole `.ci/run` in a fresh clone (`git clone`, then `HOME=$(mktemp -d) bash .ci/run`) took 815 s of wall time on 8 cores and 98.0 CPU-minutes, as the script prints, against a budget of 180. On 2 cores the simulations alone need about 50 minutes.
 
 ## Blocks
 
 | Cell | Supply | Content |
 |---|---|---|
-| mv_network | VIN, VOUT | level shifter, phase order, switch drivers, S1 to S7, two 20 pF flying capacitors |
+| mv_network | VIN, VOUT | level shifter, phase order, switch drivers, S1 to S7, two 20 pF flying capacitors; drawn in Magic by layout/mv_network.tcl and simulated extracted |
 | mv_rescue | VIN | current-limited PMOS mirror output, about 1 mA |
 | mv_comparator | VIN, VOUT | fire comparator, PMOS input, with a copy of its output on VOUT, about 1.7 uA |
 | mv_rescue_comparator | VIN | rescue comparator, PMOS input, output on VIN only, within 1.5 uA |
