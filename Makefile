@@ -42,7 +42,7 @@ smoke:
 	grep -q "^SMOKE PASS" build/smoke/mv_ctrl_smoke.log
 
 # STEP CONTROL
-# The controller and regulation benches again with every step tolerance and the largest step halved.
+# The regulation and load-step benches again with every step tolerance and the largest step halved.
 stepcheck: rtl
 	python3 scripts/stepcheck.py --out $(STEPCHECK_OUT)
 

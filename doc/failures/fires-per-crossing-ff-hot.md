@@ -10,7 +10,7 @@ At 9.95 us the controller's register fell from 1 to 0 within one step, with `bel
 
 ## Fix
 
-None in the comparators. The row stays listed in signoff/pending until the whole-circuit benches use a step control under which the register is exact.
+None in the comparators. The latch-pair controller, which has no register that waits for an edge, replaced the toggle register, and the row fires_per_crossing reads 1 at every corner in the CI run (ff_hot at 10 uA included), so it is no longer listed in signoff/pending.
 
 ## Run
 
