@@ -89,3 +89,5 @@ The limits follow from the budget. A fire sigma of 14.5 mV with the mean at 1.64
 The measured sigmas are 5 to 17 % under the budget. The 30 samples took 107 s of CPU, about 3.6 s a sample.
 
 Run: `signoff sim signoff/maevolt.toml thresholds --corner tt --samples 30 -j 2`, run folder thresholds_mc30.
+
+The clean-clone CI run of 2026-12-24 (`signoff run signoff/maevolt.toml`, build/signoff/maevolt) drew its own 30 samples and gave a fire threshold of 1.651 V mean with 6.68 mV sigma (1.6361 to 1.6632 V), a rescue threshold from 1.5784 to 1.5995 V, and a separation with 7.91 mV sigma and its least at 36.7 mV (sample 5). Every threshold row is met there. The fire sigma of that draw is 6 % over the budget's 6.3 mV, which the rows' bounds absorb. In the same run the bench's controller load (a nand2_1) was simulated from the kit's extracted layout, as every kit cell now is.
