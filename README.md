@@ -98,6 +98,11 @@ The table is the one that `signoff run signoff/maevolt.toml` wrote (build/signof
 
 The drawn network has a configuration of its own. `signoff run signoff/mv_network.toml` ended in SIGNOFF PASS in the same CI run: zero DRC errors with the kit's KLayout deck and Magic, an LVS match, a capacitance-only extraction, its own row on the charge per transfer at 95.1 to 100.9 % of the ideal over tt, ss_cold and ff_hot (limit 90 %) on the extracted netlist, and its planted fault caught by LVS. The layout, its matching and its extracted capacitances are in the layout note (doc/layout.md), and a picture is in doc/mv_network_layout.png.
 
+### Checks outside CI
+
+- Step control: `make stepcheck` reran the regulation bench (100 uA) and the load-step bench at tt with every tolerance and the largest step halved. Every fire count was equal and every figure agreed within 1 mV and 0.2 % (STEPCHECK PASS, runs in /tmp/mv/stepcheck, see the step-control note). The controller's latches can still flip in the step across the fire comparator's trip when that step fails to converge, which moves a fire 3 to 14 ns ahead of `below` without changing any count (DR16 in the design review).
+- Crossings: `make crossings` ran every block bench at six crossings of the specification's ranges (doc/crossings.md). Every row held except the network's lowest node at ss, -40 C, 3.6 V with high R and C (-0.333 V against our own -0.3 V), which signoff/pending lists.
+
 ### Energy a transfer
 
 The split below is made by scripts/energy_split.py from the same CI run, at 100 uA and tt, where a transfer lasts 0.466 us. The load's share is the efficiency (58.86 %). The ratio's share is the charge-sharing loss of an ideal 2/3 network at this rail, 3.3 V × 2/3 × Q less 1.65 V × Q. The drives come from the network bench on the extracted network, and read about 5 pJ high, because Magic's sky130A rules count the MIM capacitors' metal4 coupling on top of the MIM devices (see the layout note), which is why the rest comes out slightly negative. The controller's share is what the controller bench meters from the rail (3.41 pJ, 2.91 pJ before the re-arm time was lengthened by one lap).
