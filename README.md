@@ -123,19 +123,19 @@ Each simulation run is one ngspice thread. The seconds below are the wall time o
 
 | Bench | Runs | Longest (s) | Minutes in all |
 |---|---|---|---|
-| regulation | 9 | 88 (ss_cold, 10 uA) | 11.3 |
-| regulation, mismatch samples | 20 | 97 (tt, 10 uA, sample 10) | 26.1 |
-| linestep | 6 | 225 (ff_hot, 10 uA) | 21.7 |
-| startup | 12 | 84 (ff_hot, 10 uA) | 12.5 |
-| loadstep | 3 | 269 (ss_cold) | 10.2 |
-| quiescent | 1 | 157 (tt) | 2.6 |
-| ctrl | 3 | 105 (ss_cold) | 5.2 |
-| comparator | 3 | 59 (ss_cold) | 2.5 |
-| thresholds, with mismatch samples and the planted fault | 63 | 4 | 3.2 |
-| network, in both configurations | 6 | 15 (ff_hot) | 1.3 |
-| start, bias, rescue | 12 | 22 (start, tt) | 1.3 |
+| regulation | 9 | 86 (ss_cold, 10 uA) | 10.5 |
+| regulation, mismatch samples | 20 | 95 (tt, 10 uA, sample 9) | 26.1 |
+| linestep | 6 | 244 (ff_hot, 10 uA) | 23.0 |
+| startup | 12 | 93 (ff_hot, 10 uA) | 13.5 |
+| loadstep | 3 | 296 (ss_cold) | 10.8 |
+| quiescent | 1 | 183 (tt) | 3.0 |
+| ctrl | 3 | 101 (ss_cold) | 5.0 |
+| comparator | 3 | 60 (ss_cold) | 2.5 |
+| thresholds, with mismatch samples and the planted fault | 63 | 3 | 3.1 |
+| network, in both configurations | 6 | 16 (ss_cold) | 1.4 |
+| start, bias, rescue | 12 | 21 (start, ss_cold) | 1.3 |
 
-The 138 runs took 98.1 minutes in all and the longest 269 s. The whole `.ci/run` in a fresh clone (`git clone`, then `HOME=$(mktemp -d) bash .ci/run`) took 815 s of wall time on 8 cores and 98.0 CPU-minutes, as the script prints, against a budget of 180. On 2 cores the simulations alone need about 50 minutes.
+The 138 runs took 100.5 minutes in all and the longest 296 s. The whole `.ci/run` in a fresh clone (`git clone`, then `HOME=$(mktemp -d) bash .ci/run`) took 829 s of wall time on 8 cores and 100.1 CPU-minutes, as the script prints, against a budget of 180. On 2 cores the simulations alone need about 50 minutes.
 
 ## Blocks
 
