@@ -1,12 +1,35 @@
 """Waveform measurements that ngspice's .meas cannot make: edge counts, settling and recovery."""
 
 import math
+import re
+from pathlib import Path
 
 import numpy as np
+
+FIGURE = re.compile(r"\s*(\w+)\s*=\s*([-+0-9.eE]+)(\s.*)?")
 
 
 class MeasureError(ValueError):
     """A waveform file or a signal that a figure cannot be taken from."""
+
+
+# RUN LOGS
+
+def read_figures(run):
+    """Every "name = number" line of a run folder's run.log and post.log, the latter winning."""
+    found = {}
+    for name in ("run.log", "post.log"):
+        path = Path(run) / name
+        if not path.exists():
+            continue
+        for line in path.read_text(errors="replace").splitlines():
+            match = FIGURE.fullmatch(line)
+            if match:
+                try:
+                    found[match.group(1)] = float(match.group(2))
+                except ValueError:
+                    continue
+    return found
 
 
 # WAVEFORM FILES

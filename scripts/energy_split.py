@@ -4,13 +4,14 @@
 Usage: python3 scripts/energy_split.py build/signoff/maevolt
 """
 
-import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from maevolt import measure  # noqa: E402
+
 VIN = 3.3          # tt corner
 ILOAD = 100e-6     # the regulation run that the split is made at
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)(\s|$)")
 
 RUNS = {
     "regulation": ("spec/regulation/tt_iload_100u", ["pin_w", "transfer_us", "vout_mean_v"]),
@@ -21,14 +22,7 @@ RUNS = {
 
 
 def figures(folder, run, names):
-    found = {}
-    for log in ("run.log", "post.log"):
-        path = folder / run / log
-        if path.exists():
-            for line in path.read_text(errors="replace").splitlines():
-                match = FIGURE.match(line)
-                if match:
-                    found[match.group(1)] = float(match.group(2))
+    found = measure.read_figures(folder / run)
     missing = [name for name in names if name not in found]
     if missing:
         raise SystemExit(f"energy_split: {folder / run} gives no {', '.join(missing)}")

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import os
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -64,18 +63,6 @@ def run_log(folder, bench):
     return logs[0]
 
 
-def figures(log):
-    found = {}
-    text = log.read_text(errors="replace")
-    if log.with_name("post.log").exists():
-        text += log.with_name("post.log").read_text(errors="replace")
-    for line in text.splitlines():
-        match = re.fullmatch(r"\s*(\w+)\s*=\s*([-+0-9.eE]+)(\s.*)?", line)
-        if match:
-            found[match.group(1)] = float(match.group(2))
-    return found
-
-
 def fire_counts(log, names):
     counts = []
     for name in names:
@@ -87,7 +74,7 @@ def fire_counts(log, names):
 
 def compare(bench, base_log, half_log):
     rules = BENCHES[bench]
-    base, half = figures(base_log), figures(half_log)
+    base, half = measure.read_figures(base_log.parent), measure.read_figures(half_log.parent)
     rows, failed = [], False
     for kind in ("counts", "volts", "ratios"):
         for name in rules[kind]:

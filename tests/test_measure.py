@@ -132,3 +132,15 @@ def test_back_to_back_fires_have_no_release_margin():
 def test_rearm_margin_needs_edges():
     with pytest.raises(measure.MeasureError):
         measure.rearm_margins([0.0], [], [10.0])
+
+
+# RUN LOGS
+
+def test_figures_come_from_both_logs_and_post_wins(tmp_path):
+    (tmp_path / "run.log").write_text("ngspice-45\nvout_mean_v = 1.657 from= 1e-6 to= 5e-6\nenergy_pj = 2.0\n")
+    (tmp_path / "post.log").write_text("energy_pj = 3.41\ngarbled = -\nnot a figure\n")
+    assert measure.read_figures(tmp_path) == {"vout_mean_v": 1.657, "energy_pj": 3.41}
+
+
+def test_a_folder_without_logs_gives_no_figures(tmp_path):
+    assert measure.read_figures(tmp_path) == {}
