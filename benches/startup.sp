@@ -9,7 +9,6 @@ Maevolt cold start from a 20 us input ramp
 .param tend={tramp*(1-vfrom/vdd)}
 .param tstop={tend+40u}
 .param tmark={tend}
-.param tmax=10n
 
 .include ../cells/maevolt.spice
 .include ../build/ctrl/mv_ctrl.spice
@@ -33,7 +32,7 @@ Rload vout 0 {1.65/iload}
 .save v(vout) v(vin) v(mark) v(xdut.fire_a) v(xdut.fire_b) v(xdut.rst_n)
 .option klu method=gear
 .csparam tstop={tstop}
-.tran 1n {tstop} 0 {tmax}
+.tran 1n {tstop} 0 10n
 
 .control
 set wr_singlescale
