@@ -135,7 +135,7 @@ Each simulation run is one ngspice thread. The seconds below are the wall time o
 | network, in both configurations | 6 | 16 (ss_cold) | 1.4 |
 | start, bias, rescue | 12 | 21 (start, ss_cold) | 1.3 |
 
-The 138 runs took 100.5 minutes in all and the longest 296 s. The whole `.ci/run` in a fresh clone (`git clone`, then `HOME=$(mktemp -d) bash .ci/run`) took 829 s of wall time on 8 cores and 100.1 CPU-minutes, as the script prints, against a budget of 180. On 2 cores the simulations alone need about 50 minutes.
+The 138 runs took 100.5 minutes in all and the longest 296 s. The whole `.ci/run` in a fresh clone (`git clone`, then `HOME=$(mktemp -d) bash .ci/run`) took 829 s of wall time on 8 cores and 100.1 CPU-minutes, as the script prints, against a budget of 180. A last clean-clone run on the final commit, after changes that leave every figure the same, gave the same table in 882 s and 106.4 CPU-minutes (138 runs, 107.0 minutes in all, the longest 292 s). On 2 cores the simulations alone need about 50 minutes.
 
 ## Blocks
 
