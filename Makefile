@@ -14,7 +14,7 @@ PYTHON_EXE ?= python3
 
 STEPCHECK_OUT ?= build/stepcheck
 
-.PHONY: run sim names rtl smoke stepcheck layout layout-png test pytest signoff crossings clean
+.PHONY: run sim names rtl smoke stepcheck layout layout-png test pytest signoff crossings model-records clean
 
 # MAIN JOB
 run: BENCH = regulation
@@ -79,6 +79,15 @@ signoff: rtl layout
 JOBS ?= 2
 crossings: rtl layout
 	@mkdir -p build; status=0; python3 scripts/crossings.py $(JOBS) > build/crossings.md || status=$$?; cat build/crossings.md; exit $$status
+
+# The model from 1 to 300 uA and 3.0 to 3.6 V, with its parameters from the model bench at the three corners
+# and at the typical corner at -40 and 85 C. The table goes to build/model_records.md; doc/model_records.md
+# keeps the recorded run.
+model-records: rtl layout
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/model_records/corners
+	signoff sim $(CONFIG) model --corner tt --at temp=-40,85 -j $(JOBS) --out build/model_records/temperatures
+	python3 scripts/model_records.py --runs build/model_records/corners build/model_records/temperatures \
+	  --out build/model_records.md --plot build/model_efficiency.png $(if $(TRANSISTORS),--transistors $(TRANSISTORS))
 
 clean:
 	rm -rf build/ctrl build/layout build/signoff build/smoke build/stepcheck build/crossings build/crossings.md

@@ -13,8 +13,8 @@ WARMUP_TRANSFERS = 4
 MEASURED_TRANSFERS = 8  # each network four times
 
 
-def waveforms(bench, names):
-    folder = os.environ.get("SIGNOFF_DIR")
+def waveforms(bench, names, folder=None):
+    folder = folder or os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise measure.MeasureError("SIGNOFF_DIR is not set")
     return measure.read_wrdata(os.path.join(folder, f"{bench}.dat"), names)
@@ -153,9 +153,9 @@ def alternation_errors(pulses, resets):
     return errors
 
 
-def ctrl():
-    fixed = waveforms("ctrl_fixed", CTRL_NAMES)
-    sweep = waveforms("ctrl_sweep", CTRL_NAMES)
+def ctrl(folder=None):
+    fixed = waveforms("ctrl_fixed", CTRL_NAMES, folder)
+    sweep = waveforms("ctrl_sweep", CTRL_NAMES, folder)
     level = float(fixed["v(vctrl)"].mean()) / 2
     edges = {}
     for name in ("rst_n", "below"):

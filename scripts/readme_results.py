@@ -16,6 +16,10 @@ NETLISTS = {
     "ctrl": "controller's kit cells extracted",
     "bias": "schematic", "comparator": "schematic", "rescue": "schematic", "start": "schematic",
     "thresholds": "schematic",
+    "model": "model, from block runs at the corner, against one whole-circuit run as above",
+    "logic": "controller's synthesised netlist in Icarus",
+    "reset": "controller's synthesised netlist in Icarus",
+    "flow": "controller placed and routed by OpenROAD",
 }
 
 
