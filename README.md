@@ -137,6 +137,10 @@ Each simulation run is one ngspice thread. The seconds below are the wall time o
 
 The 138 runs took 100.5 minutes in all and the longest 296 s. The whole `.ci/run` in a fresh clone (`git clone`, then `HOME=$(mktemp -d) bash .ci/run`) took 829 s of wall time on 8 cores and 100.1 CPU-minutes, as the script prints, against a budget of 180. A last clean-clone run on the final commit, after changes that leave every figure the same, gave the same table in 882 s and 106.4 CPU-minutes (138 runs, 107.0 minutes in all, the longest 292 s). On 2 cores the simulations alone need about 50 minutes.
 
+## Model
+
+maevolt/model.py gives the rail's mean and ripple, the transfer rate and the efficiency from the charge balance of the 2/3 networks, the comparator's undershoot, the controller's T_p and T_r and the rescue path (doc/model.md). The model bench takes every parameter from block runs at the corner and holds the model against one whole-circuit run at 100 uA. In `make model-records` on 2026-12-24 the mean agreed within 0.44 to 1.26 mV at tt, ss_cold, ff_hot and at tt with -40 and 85 C (limit 10 mV). The stretch row on efficiency at 3.0 V (65 %) is missed, at 55.3 to 64.5 %. The comparator's noise from .noise is an estimate, 94 to 127 uV rms at the rail.
+
 ## Blocks
 
 | Cell | Supply | Content |
@@ -155,13 +159,15 @@ The top level `maevolt` (cells/maevolt.spice) has the ports vin, vss, vout and v
 
 ## Running
 
-The project needs the sign-off command `signoff`, ngspice 45, Yosys, Icarus Verilog, Magic, Netgen, KLayout, the sky130A PDK under `$PDK_ROOT`, and Python 3 with NumPy and pytest. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every item that failed is listed in signoff/pending.
+The project needs the sign-off command `signoff`, ngspice 45, Yosys, Icarus Verilog, Magic, Netgen, KLayout, the sky130A PDK under `$PDK_ROOT`, and Python 3 with NumPy, Matplotlib and pytest. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every item that failed is listed in signoff/pending.
 
 | Command | What it does |
 |---|---|
 | `make run` | synthesises the controller and runs the regulation bench at the typical corner, printing its figures |
 | `make sim BENCH=loadstep CORNER=ss_cold` | one bench at one corner |
 | `make smoke` | a short Icarus run of the controller's RTL on delay models of its kit cells |
+| `make model-records` | runs the model bench at the three corners and at tt with -40 and 85 C, and tabulates the model from 1 to 300 uA and 3.0 to 3.6 V (recorded in doc/model_records.md) |
+| `python3 scripts/datasheet.py --run DIR --name RUN` | writes doc/datasheet.md and its plots from the signoff output folder DIR of one run |
 | `make layout` | draws the flying-capacitor network in Magic from layout/mv_network.tcl into build/layout/mv_network.gds |
 | `make layout-png` | redraws doc/mv_network_layout.png from that layout |
 | `make crossings` | runs each block's bench at six crossings of the specification's ranges, recorded in doc/crossings.md |
