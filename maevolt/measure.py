@@ -15,20 +15,26 @@ class MeasureError(ValueError):
 
 # RUN LOGS
 
+def figures_in(text):
+    """Every "name = number" line of a log, a later line winning."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.fullmatch(line)
+        if match:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                continue
+    return found
+
+
 def read_figures(run):
     """Every "name = number" line of a run folder's run.log and post.log, the latter winning."""
     found = {}
     for name in ("run.log", "post.log"):
         path = Path(run) / name
-        if not path.exists():
-            continue
-        for line in path.read_text(errors="replace").splitlines():
-            match = FIGURE.fullmatch(line)
-            if match:
-                try:
-                    found[match.group(1)] = float(match.group(2))
-                except ValueError:
-                    continue
+        if path.exists():
+            found.update(figures_in(path.read_text(errors="replace")))
     return found
 
 

@@ -58,18 +58,10 @@ def run(name, text, folder):
     with open(where / "run.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=where, stdout=log, stderr=subprocess.STDOUT)
     log = (where / "run.log").read_text(errors="replace")
-    if done.returncode != 0 or ERRORS.search(log):
-        found = ERRORS.search(log)
+    found = ERRORS.search(log)
+    if done.returncode != 0 or found:
         raise BenchError(f"{name}: ngspice failed ({found.group(0).strip() if found else f'exit {done.returncode}'}); see {where / 'run.log'}")
-    figures = {}
-    for line in log.splitlines():
-        match = measure.FIGURE.fullmatch(line)
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                continue
-    return figures
+    return measure.figures_in(log)
 
 
 def need(figures, names, bench):

@@ -41,22 +41,17 @@ class DatasheetError(RuntimeError):
 
 
 def read_table(path):
-    lines = Path(path).read_text().strip().splitlines()
-    if len(lines) < 3 or not lines[0].startswith("| Row |"):
-        raise DatasheetError(f"{path} is not a signoff table")
-    return lines
+    try:
+        return readme_results.table_lines(path)
+    except ValueError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def rows_with_netlists(table):
-    rows = readme_results.rows_by_about()
-    out = [table[0] + " Netlist |", table[1] + "---|"]
-    for line in table[2:]:
-        about = line.split("|")[1].strip()
-        if about not in rows:
-            raise DatasheetError(f"no row is about '{about}'")
-        bench = rows[about]["figure"].split(".")[0]
-        out.append(f"{line} {readme_results.NETLISTS.get(bench, 'none: not built')} |")
-    return out
+    try:
+        return readme_results.with_netlists(table)
+    except ValueError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def values(path):

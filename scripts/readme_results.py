@@ -29,23 +29,34 @@ def rows_by_about():
     return {row["about"]: row for row in [*limits.get("spec", []), *design.get("spec", [])]}
 
 
+def table_lines(path):
+    lines = Path(path).read_text().strip().splitlines()
+    if len(lines) < 3 or not lines[0].startswith("| Row |"):
+        raise ValueError(f"{path} is not a signoff table")
+    return lines
+
+
+def with_netlists(lines):
+    """The table with a column naming the netlist that each row's bench simulates."""
+    rows = rows_by_about()
+    out = [lines[0] + " Netlist |", lines[1] + "---|"]
+    for line in lines[2:]:
+        about = line.split("|")[1].strip()
+        if about not in rows:
+            raise ValueError(f"no row is about '{about}'")
+        bench = rows[about]["figure"].split(".")[0]
+        out.append(f"{line} {NETLISTS.get(bench, 'none: not built')} |")
+    return out
+
+
 def main(argv):
     if len(argv) != 1:
         print(__doc__.strip().splitlines()[-1], file=sys.stderr)
         return 2
-    lines = Path(argv[0]).read_text().strip().splitlines()
-    if len(lines) < 3 or not lines[0].startswith("| Row |"):
-        raise SystemExit(f"readme_results: {argv[0]} is not a signoff table")
-    rows = rows_by_about()
-    print(lines[0] + " Netlist |")
-    print(lines[1] + "---|")
-    for line in lines[2:]:
-        about = line.split("|")[1].strip()
-        if about not in rows:
-            raise SystemExit(f"readme_results: no row is about '{about}'")
-        bench = rows[about]["figure"].split(".")[0]
-        netlist = NETLISTS.get(bench, "none: not built")
-        print(f"{line} {netlist} |")
+    try:
+        print("\n".join(with_netlists(table_lines(argv[0]))))
+    except ValueError as error:
+        raise SystemExit(f"readme_results: {error}") from None
     return 0
 
 
