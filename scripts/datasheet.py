@@ -153,7 +153,7 @@ def document(folder, name, made):
     lines += [f"| {part} | {energy * 1e12:.1f} | {100 * energy / total:.1f} |" for part, energy in parts]
     lines += ["", "## Curves", "",
               f"![Efficiency against load]({made['efficiency'].name})", "",
-              "Model curves at each corner's parameters, at 3.0, 3.3 and 3.6 V, with the whole-circuit runs as dots.", "",
+              "Model curves at each corner's parameters, at 3.0, 3.3 and 3.6 V, with the whole-circuit runs as dots at each corner's own V_IN (tt 3.3 V, ss_cold 3.0 V, ff_hot 3.6 V).", "",
               f"![Load steps]({made['loadstep'].name})", "",
               f"![Cold start]({made['startup'].name})", "",
               "## Layout", "",
