@@ -24,7 +24,7 @@ Two identical flying-capacitor networks rest in their series phase between the r
 
 ## Results
 
-The table is the one that `signoff run signoff/maevolt.toml` wrote (build/signoff/maevolt/spec/table.md) in the clean-clone CI run of 2026-12-24 described below, with a column added by scripts/readme_results.py that names the netlist each row was simulated on. signoff says "on the schematic" whenever any block of a run comes from its schematic. In every whole-circuit row both flying-capacitor networks are the drawn and extracted mv_network (capacitance only) and the controller's kit cells are the kit's extracted layouts, while the comparators, divider, bias, start-up, rescue switch and output capacitor are schematics. No figure comes from the model, which does not exist yet. The rows not measured are the model, the controller's logic bench and reset test, and the controller's flow, which signoff/pending lists as not built.
+The table is the one that `signoff run signoff/maevolt.toml` wrote (build/signoff/maevolt/spec/table.md) in the clean-clone CI run of 2026-12-24 described below, with a column added by scripts/readme_results.py that names the netlist each row was simulated on. signoff says "on the schematic" whenever any block of a run comes from its schematic. In every whole-circuit row both flying-capacitor networks are the drawn and extracted mv_network (capacitance only) and the controller's kit cells are the kit's extracted layouts, while the comparators, divider, bias, start-up, rescue switch and output capacitor are schematics. This table was made before the model landed, so its model rows read not measured. The clean-clone CI run at commit 3dbd222, which added the model, met model_agreement at 0.45 to 0.91 mV (tt, ss_cold, ff_hot) and printed the stretch row model_efficiency_3v0 at 55.3 to 64.5 % against 65 %. Every other figure of that run is in doc/datasheet.md, written from it. The rows still not measured are the controller's logic bench and reset test and its flow, which signoff/pending lists.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -135,7 +135,7 @@ Each simulation run is one ngspice thread. The seconds below are the wall time o
 | network, in both configurations | 6 | 16 (ss_cold) | 1.4 |
 | start, bias, rescue | 12 | 21 (start, ss_cold) | 1.3 |
 
-The 138 runs took 100.5 minutes in all and the longest 296 s. The whole `.ci/run` in a fresh clone (`git clone`, then `HOME=$(mktemp -d) bash .ci/run`) took 829 s of wall time on 8 cores and 100.1 CPU-minutes, as the script prints, against a budget of 180. A last clean-clone run on the final commit, after changes that leave every figure the same, gave the same table in 882 s and 106.4 CPU-minutes (138 runs, 107.0 minutes in all, the longest 292 s). On 2 cores the simulations alone need about 50 minutes.
+The 138 runs took 100.5 minutes in all and the longest 296 s. The whole `.ci/run` in a fresh clone (`git clone`, then `HOME=$(mktemp -d) bash .ci/run`) took 829 s of wall time on 8 cores and 100.1 CPU-minutes, as the script prints, against a budget of 180. A last clean-clone run on the final commit, after changes that leave every figure the same, gave the same table in 882 s and 106.4 CPU-minutes (138 runs, 107.0 minutes in all, the longest 292 s). The clean-clone run at 3dbd222, with the model bench added (285 to 366 s a corner), took 1065 s of wall time and 114.0 CPU-minutes. On 2 cores the simulations alone need about 50 minutes.
 
 ## Model
 
