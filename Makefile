@@ -14,7 +14,7 @@ PYTHON_EXE ?= python3
 
 STEPCHECK_OUT ?= build/stepcheck
 
-.PHONY: run sim names rtl smoke stepcheck layout layout-png test pytest signoff crossings clean
+.PHONY: run sim names rtl smoke logic logic-bench logic-reset stepcheck layout layout-png test pytest signoff crossings clean
 
 # MAIN JOB
 run: BENCH = regulation
@@ -40,6 +40,16 @@ smoke:
 	iverilog -g2012 -o build/smoke/mv_ctrl_smoke.vvp tests/smoke/kit_cells.sv rtl/mv_ctrl.sv tests/smoke/mv_ctrl_smoke.sv
 	vvp -n build/smoke/mv_ctrl_smoke.vvp | tee build/smoke/mv_ctrl_smoke.log
 	grep -q "^SMOKE PASS" build/smoke/mv_ctrl_smoke.log
+
+# ICARUS BENCHES
+# Both synthesise the RTL again and time it with an SDF from the tt Liberty, in build/logic/.
+logic: logic-bench logic-reset
+
+logic-bench:
+	python3 scripts/logic_sim.py logic
+
+logic-reset:
+	python3 scripts/logic_sim.py reset
 
 # STEP CONTROL
 # The regulation and load-step benches again with every step tolerance and the largest step halved.
@@ -81,4 +91,4 @@ crossings: rtl layout
 	@mkdir -p build; status=0; python3 scripts/crossings.py $(JOBS) > build/crossings.md || status=$$?; cat build/crossings.md; exit $$status
 
 clean:
-	rm -rf build/ctrl build/layout build/signoff build/smoke build/stepcheck build/crossings build/crossings.md
+	rm -rf build/ctrl build/layout build/logic build/signoff build/smoke build/stepcheck build/crossings build/crossings.md

@@ -2,6 +2,8 @@ yosys -import
 
 set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 set out build/ctrl
+# The Icarus benches synthesise into their own run folder.
+if {[info exists ::env(CTRL_OUT)]} { set out $::env(CTRL_OUT) }
 
 # READ
 read_liberty -lib $liberty

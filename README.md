@@ -24,7 +24,7 @@ Two identical flying-capacitor networks rest in their series phase between the r
 
 ## Results
 
-The table is the one that `signoff run signoff/maevolt.toml` wrote (build/signoff/maevolt/spec/table.md) in the clean-clone CI run of 2026-12-24 described below, with a column added by scripts/readme_results.py that names the netlist each row was simulated on. signoff says "on the schematic" whenever any block of a run comes from its schematic. In every whole-circuit row both flying-capacitor networks are the drawn and extracted mv_network (capacitance only) and the controller's kit cells are the kit's extracted layouts, while the comparators, divider, bias, start-up, rescue switch and output capacitor are schematics. No figure comes from the model, which does not exist yet. The rows not measured are the model, the controller's logic bench and reset test, and the controller's flow, which signoff/pending lists as not built.
+The table is the one that `signoff run signoff/maevolt.toml` wrote (build/signoff/maevolt/spec/table.md) in the clean-clone CI run of 2026-12-24 described below, with a column added by scripts/readme_results.py that names the netlist each row was simulated on. signoff says "on the schematic" whenever any block of a run comes from its schematic. In every whole-circuit row both flying-capacitor networks are the drawn and extracted mv_network (capacitance only) and the controller's kit cells are the kit's extracted layouts, while the comparators, divider, bias, start-up, rescue switch and output capacitor are schematics. No figure comes from the model, which does not exist yet. The rows not measured in that run are the model, the controller's logic bench and reset test, and the controller's flow, which signoff/pending listed as not built. The logic bench and the reset test have been built since, and their figures are in the logic bench note (doc/logic.md): the reset test finds no unknown output, and the logic bench lists 44 misses after resets shorter than one pass of the ring.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -162,6 +162,7 @@ The project needs the sign-off command `signoff`, ngspice 45, Yosys, Icarus Veri
 | `make run` | synthesises the controller and runs the regulation bench at the typical corner, printing its figures |
 | `make sim BENCH=loadstep CORNER=ss_cold` | one bench at one corner |
 | `make smoke` | a short Icarus run of the controller's RTL on delay models of its kit cells |
+| `make logic` | the controller's self-checking Icarus bench and its reset test, on the synthesised netlist with SDF delays from the tt Liberty |
 | `make layout` | draws the flying-capacitor network in Magic from layout/mv_network.tcl into build/layout/mv_network.gds |
 | `make layout-png` | redraws doc/mv_network_layout.png from that layout |
 | `make crossings` | runs each block's bench at six crossings of the specification's ranges, recorded in doc/crossings.md |
@@ -177,9 +178,9 @@ The project needs the sign-off command `signoff`, ngspice 45, Yosys, Icarus Veri
 | cells/ | hand-written SPICE subcircuits, one block a file; mv_divider.spice is typed out by scripts/gen_divider.py |
 | rtl/ | the controller in SystemVerilog |
 | layout/ | the Magic Tcl script that draws one flying-capacitor network from the kit's device generators |
-| scripts/ | the Yosys script and the converter that writes build/ctrl/mv_ctrl.spice, the divider generator, the layout picture, the crossings and step-control runs, and the run-time table |
+| scripts/ | the Yosys script and the converter that writes build/ctrl/mv_ctrl.spice, the Icarus benches' driver and its STA script, the divider generator, the layout picture, the crossings and step-control runs, and the run-time table |
 | benches/ | ngspice decks, one a bench; ctrl.sp runs the controller alone |
 | maevolt/ | the measurements that .meas cannot make (edge counts, settling), used as post-processing |
 | signoff/ | the configuration, the locked limits and the open items |
-| doc/ | the design review table, notes on the controller, the thresholds, the layout, the step-control check and the crossings, and a note for each design failure met |
-| tests/ | tests of the measurement code and scripts, with their inputs in tests/cases/, the planted faults in tests/faults/ and the controller's Icarus smoke run in tests/smoke/ |
+| doc/ | the design review table, notes on the controller, its logic bench, the thresholds, the layout, the step-control check and the crossings, and a note for each design failure met |
+| tests/ | tests of the measurement code and scripts, with their inputs in tests/cases/, the planted faults in tests/faults/, the controller's Icarus smoke run in tests/smoke/ and its logic bench, reference model and reset test in tests/logic/ |
