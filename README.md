@@ -168,6 +168,7 @@ The project needs the sign-off command `signoff`, ngspice 45, Yosys, Icarus Veri
 | `make smoke` | a short Icarus run of the controller's RTL on delay models of its kit cells |
 | `make model-records` | runs the model bench at the three corners and at tt with -40 and 85 C, and tabulates the model from 1 to 300 uA and 3.0 to 3.6 V (recorded in doc/model_records.md) |
 | `python3 scripts/datasheet.py --run DIR --name RUN` | writes doc/datasheet.md and its plots from the signoff output folder DIR of one run |
+| `make logic` | the controller's self-checking Icarus bench and its reset test, on the synthesised netlist with SDF delays from the tt Liberty |
 | `make layout` | draws the flying-capacitor network in Magic from layout/mv_network.tcl into build/layout/mv_network.gds |
 | `make layout-png` | redraws doc/mv_network_layout.png from that layout |
 | `make crossings` | runs each block's bench at six crossings of the specification's ranges, recorded in doc/crossings.md |
@@ -183,9 +184,9 @@ The project needs the sign-off command `signoff`, ngspice 45, Yosys, Icarus Veri
 | cells/ | hand-written SPICE subcircuits, one block a file; mv_divider.spice is typed out by scripts/gen_divider.py |
 | rtl/ | the controller in SystemVerilog |
 | layout/ | the Magic Tcl script that draws one flying-capacitor network from the kit's device generators |
-| scripts/ | the Yosys script and the converter that writes build/ctrl/mv_ctrl.spice, the divider generator, the layout picture, the crossings and step-control runs, and the run-time table |
+| scripts/ | the Yosys script and the converter that writes build/ctrl/mv_ctrl.spice, the Icarus benches' driver and its STA script, the divider generator, the layout picture, the crossings and step-control runs, and the run-time table |
 | benches/ | ngspice decks, one a bench; ctrl.sp runs the controller alone |
 | maevolt/ | the measurements that .meas cannot make (edge counts, settling), used as post-processing |
 | signoff/ | the configuration, the locked limits and the open items |
-| doc/ | the design review table, notes on the controller, the thresholds, the layout, the step-control check and the crossings, and a note for each design failure met |
-| tests/ | tests of the measurement code and scripts, with their inputs in tests/cases/, the planted faults in tests/faults/ and the controller's Icarus smoke run in tests/smoke/ |
+| doc/ | the design review table, notes on the controller, its logic bench, the thresholds, the layout, the step-control check and the crossings, and a note for each design failure met |
+| tests/ | tests of the measurement code and scripts, with their inputs in tests/cases/, the planted faults in tests/faults/, the controller's Icarus smoke run in tests/smoke/ and its logic bench, reference model and reset test in tests/logic/ |
