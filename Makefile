@@ -14,7 +14,7 @@ PYTHON_EXE ?= python3
 
 STEPCHECK_OUT ?= build/stepcheck
 
-.PHONY: run sim names rtl smoke stepcheck layout layout-png test pytest signoff crossings clean
+.PHONY: run sim names rtl smoke stepcheck layout layout-png flow flow-png test pytest signoff crossings clean
 
 # MAIN JOB
 run: BENCH = regulation
@@ -60,6 +60,15 @@ $(NETWORK_GDS): layout/mv_network.tcl layout/draw.tcl
 layout-png: $(NETWORK_GDS) scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $(NETWORK_GDS) $(NETWORK_PNG)
 
+# CONTROLLER FLOW
+# The stock OpenROAD flow on sky130hd, timed at the slow and fast corners one at a time.
+flow:
+	bash flow/run.sh
+
+flow-png: scripts/flow_png.py
+	@test -s build/flow/results/sky130hd/mv_ctrl/base/6_final.gds || { echo "run make flow first" >&2; exit 1; }
+	$(PYTHON_EXE) scripts/flow_png.py
+
 # TESTS AS CI RUNS THEM
 test: pytest signoff
 
@@ -81,4 +90,4 @@ crossings: rtl layout
 	@mkdir -p build; status=0; python3 scripts/crossings.py $(JOBS) > build/crossings.md || status=$$?; cat build/crossings.md; exit $$status
 
 clean:
-	rm -rf build/ctrl build/layout build/signoff build/smoke build/stepcheck build/crossings build/crossings.md
+	rm -rf build/ctrl build/flow build/layout build/signoff build/smoke build/stepcheck build/crossings build/crossings.md
