@@ -164,6 +164,8 @@ The project needs the sign-off command `signoff`, ngspice 45, Yosys, Icarus Veri
 | `make smoke` | a short Icarus run of the controller's RTL on delay models of its kit cells |
 | `make layout` | draws the flying-capacitor network in Magic from layout/mv_network.tcl into build/layout/mv_network.gds |
 | `make layout-png` | redraws doc/mv_network_layout.png from that layout |
+| `make flow` | places and routes the controller with the stock OpenROAD flow and times it at the slow and fast Liberty corners (doc/flow.md) |
+| `make flow-png` | redraws doc/mv_ctrl_layout.png from that layout |
 | `make crossings` | runs each block's bench at six crossings of the specification's ranges, recorded in doc/crossings.md |
 | `make stepcheck` | reruns the regulation bench (100 uA) and the load-step bench at tt with halved step control and compares their figures |
 | `make test` | the tests as CI runs them: pytest, then `signoff run` on each configuration in signoff/, then the open items |
