@@ -14,7 +14,7 @@ PYTHON_EXE ?= python3
 
 STEPCHECK_OUT ?= build/stepcheck
 
-.PHONY: run sim names rtl smoke logic logic-bench logic-reset stepcheck layout layout-png test pytest signoff crossings model-records clean
+.PHONY: run sim names rtl smoke logic logic-bench logic-reset stepcheck layout layout-png flow flow-png test pytest signoff crossings model-records clean
 
 # MAIN JOB
 run: BENCH = regulation
@@ -70,6 +70,15 @@ $(NETWORK_GDS): layout/mv_network.tcl layout/draw.tcl
 layout-png: $(NETWORK_GDS) scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $(NETWORK_GDS) $(NETWORK_PNG)
 
+# CONTROLLER FLOW
+# The stock OpenROAD flow on sky130hd, timed at the slow and fast corners one at a time.
+flow:
+	bash flow/run.sh
+
+flow-png: scripts/flow_png.py
+	@test -s build/flow/results/sky130hd/mv_ctrl/base/6_final.gds || { echo "run make flow first" >&2; exit 1; }
+	$(PYTHON_EXE) scripts/flow_png.py
+
 # TESTS AS CI RUNS THEM
 test: pytest signoff
 
@@ -100,4 +109,4 @@ model-records: rtl layout
 	  --out build/model_records.md --plot build/model_efficiency.png $(if $(TRANSISTORS),--transistors $(TRANSISTORS))
 
 clean:
-	rm -rf build/ctrl build/layout build/logic build/signoff build/smoke build/stepcheck build/crossings build/crossings.md
+	rm -rf build/ctrl build/flow build/layout build/logic build/signoff build/smoke build/stepcheck build/crossings build/crossings.md
