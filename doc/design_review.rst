@@ -180,3 +180,13 @@ seen in a run of the landed design.
        at ff_hot). The controller's energy rose to 3.41 pJ a transfer at tt.
      - Rows ``ripple`` and ``rearm_margin`` at every corner, and ``ctrl_rearm_ff`` on the
        controller bench.
+   * - DR18
+     - A reset of 2 to 8 stage delays during a transfer, released with `below` high, left the edges of
+       the cut transfer in the ring, and the new transfer's edge joined them. The logic bench listed
+       44 misses (pulses of 10 to 51 stage delays), and at transistor level (tt) a reset of 2.2 ns gave
+       a 5.8 ns fire pulse against 23.2 ns. mv_start gives such a reset on a brief dip of vin_ok.
+     - major
+     - A reset drives the B1 inputs of the six stages that drive the ring's even nodes through an
+       inv_1, so the ring is at rest two stages after rst_n falls and its release moves no node.
+     - Row ``logic_bench`` (directed resets of 2 to 16 stage delays and random ones), and the
+       transistor-level short-reset runs in the failure note on the short reset.

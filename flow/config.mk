@@ -15,7 +15,7 @@ export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.05
 
 # FLOORPLAN
-# 30 cells on a 40 um square die, which one met4 and one met5 strap of the stock grid still cross.
+# 31 cells on a 40 um square die, which one met4 and one met5 strap of the stock grid still cross.
 export DIE_AREA = 0 0 40 40
 export CORE_AREA = 4.6 5.44 35.42 35.36
 export PLACE_DENSITY = 0.45

@@ -58,6 +58,13 @@ cut [input_on $xor_gate phase]
 # run and the re-arm gate: the gate closes once the done latch has followed.
 cut [input_on [get_cells -of_objects $rearm_pin] $not_run]
 
+# RING CLEAR
+# A reset holds the ring at rest through the clear, and its release moves no node of the ring, so
+# the clear's arcs into the ring are not timed.
+foreach pin [load_pins clear B1] {
+  cut $pin
+}
+
 # DERATES
 set early 0.95
 set late 1.05

@@ -21,6 +21,7 @@ module mv_ctrl #(
   logic pulse_b;
   logic high;
   logic low;
+  logic clear;
 
   assign run = phase ^ done;
 
@@ -47,13 +48,18 @@ module mv_ctrl #(
   // before that edge at every corner.
   sky130_fd_sc_hd__conb_1 u_tie (.HI(high), .LO(low));
 
+  // A reset holds every even node low, so the odd ones follow high and the ring is at rest within two
+  // stages. Without it the edges of a transfer cut by a reset shorter than one pass run on, and a go at
+  // the release adds a new edge to them.
+  sky130_fd_sc_hd__inv_1 u_clear (.A(rst_n), .Y(clear));
+
   sky130_fd_sc_hd__a2111oi_0 u_start (
     .A1(ring[RING_STAGES]), .A2(run), .B1(low), .C1(low), .D1(low), .Y(ring[1])
   );
 
   for (genvar i = 1; i < RING_STAGES; i++) begin : g_ring
     sky130_fd_sc_hd__a2111oi_0 u_stage (
-      .A1(ring[i]), .A2(high), .B1(low), .C1(low), .D1(low), .Y(ring[i+1])
+      .A1(ring[i]), .A2(high), .B1(i % 2 ? clear : low), .C1(low), .D1(low), .Y(ring[i+1])
     );
   end
 

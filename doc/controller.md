@@ -17,6 +17,7 @@ The controller is idle with `phase = done`, so `run = phase ^ done` is low. Whil
 | count | 3 dfrtp_1, reset by ~run | laps of the ring since the fire |
 | early | ~(count[1] \| count[2]) | enables the fire pulse (T_p) |
 | last | count[2] & ~count[1] | gate of the `done` latch with `run` (T_r) |
+| clear | ~rst_n, inv_1 | holds the ring's even nodes low in reset |
 
 With the ring's stage delay d, the first counting edge from rest comes after 16 d and the next ones every 26 d, so T_p = 42 d and T_r = 120 d plus a few gate delays. T_r ended at the fourth edge (94 d) in the first cut, which re-armed 2 ns before the fire comparator released at ff_hot and 200 uA, so two transfers fired on each crossing and the ripple reached 52.2 mV (run full1 below). One more lap re-arms 5.7 ns after the release there.
 
@@ -47,7 +48,9 @@ A back-to-back fire pulse is up to 8 % longer than one from rest, because the ri
 
 The whole circuit regulates with this controller at every corner and load. Its figures are in the README, from the CI run.
 
-The controller contains 30 cells and 323 transistors, 130 of them in the ring.
+The ring clear was added after the results above. With it, `signoff sim` of the ctrl bench at tt (run folder ctrl_clear_tt) gave T_p 23.19 ns, T_r 68.09 ns from rest and 69.07 ns back to back, the first fire after the reset release 1.19 ns, the pulse left after rst_n falls 0.69 ns and 3.41 pJ a transfer, with no lock-up, stray fire, alternation error or sweep failure. The other two corners were run only in the CI run of the README.
+
+The controller contains 31 cells and 325 transistors, 130 of them in the ring.
 
 ## Hazards
 
@@ -58,4 +61,5 @@ We checked each race of the self-timed loop on the transistor-level runs above.
 - `go` also waits for `last` to clear, so a fire that follows a re-arm at once cannot reopen the `done` latch.
 - At a back-to-back re-arm `run` is low for 1.2 to 3.0 ns. It must fall before the ring's last stage rises, or the first stage is pulled back in mid-edge and an extra edge circulates. The counting tap sits ten stages ahead of the last stage, so `run` falls 1.8 ns (ff_hot) to 5.9 ns (ss_cold) ahead of that edge and is high again before it.
 - A reset in mid-pulse clears both latches, and the fire pulse ends within 1.1 ns with no pulse on the other network.
+- A reset also drives the B1 input of the six stages that drive the ring's even nodes (clear), so those nodes go low, the odd ones follow high, and the ring is at rest two stages after `rst_n` falls. Without it, the edges of a transfer cut by a reset shorter than one pass of the ring (about 13 stage delays) ran on, and a `go` at the release added a new edge to them. In a transistor-level run at tt with `below` held, resets of 2.2, 3.2 and 4.7 ns during a pulse then gave pulses of 5.8, 26.9 and 26.1 ns against 23.2 ns. With the clear every pulse after a reset of 1.7 to 4.7 ns lasts 23.0 to 23.1 ns (the failure note on the short reset gives the run). The release moves no node of the ring, because the ring is already at rest.
 - The decodes of `early` and `last` change one input at a time, because the count is a Johnson code. The two states outside the code decode as `last` or lead to it within one lap, so a disturbed count shortens or stretches one transfer and never stops the loop.

@@ -20,7 +20,7 @@ The ring is the only time base, so every clock is derived from it, and the SDC (
 | rearm | done latch gate (last & run) | generated from lap, edges 2 3 4 | the re-arm edge is the counting edge traced through the counter and the decode |
 | go | phase latch gate (go) | a clock of its own with the lap as period | go opens on `below`, which has no relation to the ring |
 
-- The lap is the arrival of each edge round twelve stages plus the fastest of the other stages for the cut one, all with the early derate. It came to 13.45 ns at slow and 3.82 ns at fast. The counter's tap, ring[3], is five stages after the clock source, so the counter counts on the falling edge of lap plus those stages, which the propagated clock carries.
+- The lap is the arrival of each edge round twelve stages plus the fastest of the other stages for the cut one, all with the early derate. It came to 13.70 ns at slow and 3.88 ns at fast. The counter's tap, ring[3], is five stages after the clock source, so the counter counts on the falling edge of lap plus those stages, which the propagated clock carries.
 - The timer breaks every loop at an arc it chooses itself, whatever the SDC disables. The SDC names the four arcs it picks on this netlist (g_ring[10] A1 to Y, u_start A2 to Y, the XNOR's phase input, the re-arm gate's ~run input), and flow/sta.tcl fails if the timer cuts any other arc. Each is a loop the controller closes on purpose.
 - Counter: setup to the next counting edge and hold on the same edge. Recovery and removal of its clear (`run`, launched from the done latch at the re-arm) against the counting edges.
 - Ring hazard: at a re-arm `run` must fall while ring[13] is low, after its fall three stages before the counting edge and before its rise ten stages after it. A data check at u_start (A2 against A1), with the setup side moved to the rise after the counting edge and the hold side kept on the fall before it, since the timer makes data checks zero-cycle.
@@ -28,22 +28,23 @@ The ring is the only time base, so every clock is derived from it, and the SDC (
 - Fire pulses: the outputs must settle within a lap of the counting edge (output delay on the falling edge of lap, referenced to the tap).
 - Crossings between go and the ring clocks are bounded by one lap with set_max_delay -ignore_clock_latency and have no hold check, since `phase` changes again only at the next go, after the done latch has closed.
 - Reset: rst_n is bounded by one lap to both latches' RESET_B, long before the done latch can open at the fifth counting edge, with no hold check.
+- Ring clear: the arcs from `clear` into the six ring stages it drives are disabled. A reset holds the ring at rest through them and their release moves no node, and left in they gave the lap probe a path from rst_n.
 
 ## Results
 
-From `signoff sim signoff/maevolt.toml flow --corner tt`, which printed all three rows met:
+From `bash flow/run.sh` on the design with the ring clear, run alone on this machine:
 
 | Figure | slow | fast |
 |---|---|---|
-| lap (ns) | 13.45 | 3.82 |
-| worst setup-type slack (ns) | 1.231 | 0.265 |
-| worst hold-type slack (ns) | 0.891 | 0.247 |
-| printed slack (ns) | 0.891 | 0.247 |
+| lap (ns) | 13.70 | 3.88 |
+| worst setup-type slack (ns) | 1.118 | 0.223 |
+| worst hold-type slack (ns) | 0.888 | 0.247 |
+| printed slack (ns) | 0.888 | 0.223 |
 
 - The worst hold at both corners is count[0] to count[1] on one counting edge.
-- The worst setup at both corners is the ring hazard, `run` falling 0.265 ns before ring[13] rises at fast and 1.231 ns at slow. The transistor-level runs give 1.8 to 5.9 ns at 1.58 to 1.75 V, so the kit's 1.95 V fast Liberty is the tight case.
+- The worst setup at both corners is the ring hazard, `run` falling 0.223 ns before ring[13] rises at fast and 1.118 ns at slow. The transistor-level runs give 1.8 to 5.9 ns at 1.58 to 1.75 V, so the kit's 1.95 V fast Liberty is the tight case.
 - violations = 0: no routing DRC and no antenna violation after detailed routing.
-- The whole script, the controller's synthesis included, took 62.9 CPU s (`flow CPU time` in its output), on at most 2 threads.
+- The whole script, the controller's synthesis included, took 72.5 CPU s (`flow CPU time` in its output), on at most 2 threads.
 
 ## Not checked
 

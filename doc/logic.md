@@ -58,34 +58,26 @@ In the rising sweep, 34 trials fired at the re-arm edge and 27 at the crossing, 
 
 ## Results
 
-`python3 scripts/logic_sim.py logic` printed `failures = 44`. The figures below cover the 1062 of 1085 transfers that met every check.
+`python3 scripts/logic_sim.py logic` printed `failures = 0`, with every one of 1075 transfers meeting every check.
 
 | Figure | Value |
 |---|---|
-| stage delay d | 0.4172 ns (26 d = 10.85 ns) |
-| T_p from rest | 43.30 to 49.36 d |
+| stage delay d | 0.4171 ns (26 d = 10.84 ns) |
+| T_p from rest | 43.30 to 45.61 d |
 | T_p back to back | 45.55 to 45.61 d |
-| T_r, first interval with `below` held | 121.35 to 134.85 d |
+| T_r, first interval with `below` held | 127.68 to 130.07 d |
 | T_r, later intervals with `below` held | 129.93 to 130.07 d |
 | fire after a crossing while armed | at most 2.96 d |
-| fire after a reset release with `below` high (29 releases) | at most 2.96 d |
-| end of a fire pulse after `rst_n` falls (28 pulses) | at most 1.32 d |
+| fire after a reset release with `below` high (34 releases) | at most 2.96 d |
+| end of a fire pulse after `rst_n` falls (28 pulses) | at most 1.35 d |
 
-Away from the transfers that follow a short reset, T_p from rest is 43.3 to 45.6 d and the first held interval 127.7 to 127.8 d. A back-to-back interval is a whole number of laps (5 × 26 d), because `run` is low for too short a time at a back-to-back re-arm to stop the ring.
+A back-to-back interval is a whole number of laps (5 × 26 d), because `run` is low for too short a time at a back-to-back re-arm to stop the ring.
 
-The 44 misses are all in transfers after five resets: the directed ones of 2, 4, 6 and 8 d, and a random one of 4.5 d. Their MISS lines give the time and the check. The random resets of 5.3, 6.6 and 9.1 d, and every reset of 12 d or more, passed.
+### Short resets
 
-### A short reset leaves extra edges in the ring
+The first run of this bench listed 44 misses, all in transfers after resets of 2 to 8 d during a transfer (the directed ones of 2, 4, 6 and 8 d, and a random one of 4.5 d). A reset cleared both latches and `run` fell, but the edges already in the ring ran on for up to one pass (about 13 d). With `below` high at the release, `go` fired at once and the first stage added a new edge to the old ones, so the counter stepped two or three times a lap. Pulses lasted 10 to 51 d and transfers followed 42 to 65 d apart until `run` stayed low for a pass of the ring.
 
-A reset clears both latches, so `run` falls, which clears the counter and holds the ring's first stage high. The ring comes to rest only after one pass, about 13 d. If `rst_n` rises again within that pass with `below` high, `go` fires network A at once while the ring still holds the edges of the cut transfer, and the new edge from the first stage joins them. The counter then steps two or three times a lap:
-
-- the next pulses last 10 to 51 d instead of 42 to 50 d,
-- transfers follow each other 42 to 65 d apart instead of 120 to 136 d,
-- and with `below` held this goes on (eight transfers 42 to 52 d apart after the 4 d reset) until `run` stays low for a pass of the ring.
-
-This is the extra-edge hazard that the counting tap was moved for, reached through `rst_n` instead of the re-arm. We checked it once at transistor level with a scratch deck on the controller bench's fixture (kit cells extracted, tt, `below` held, `rst_n` low for 1.5, 3.0 and 4.5 ns from 2.9 ns into a pulse). The first pulse after the release lasted 17.6 and 14.0 ns after the two shorter resets, against 24.3 ns for the undisturbed back-to-back pulses of the same run, and the next fire came 62.5 and 58.8 ns later against 69.6 ns. After the 4.5 ns reset the pulse was 26.4 ns (109 %). Every later lap of the ring was 13.9 ns, so the extra edges die out there within a transfer, while the gate-level model keeps them.
-
-The RTL is left as it is. `rst_n` comes from the start latch in mv_start, which vin_ok clears and which sets again as soon as vin_ok returns with the rail above V_R, so the shortest reset depends on how briefly vin_ok can drop. That has not been simulated. The failure note on the short reset gives what a fix must do.
+A reset now holds the ring's even nodes low through the B1 inputs of their stages (`clear` in rtl/mv_ctrl.sv), so the ring is at rest two stages after `rst_n` falls. The failure note on the short reset gives the transistor-level runs before and after the change.
 
 ## Reset test
 
@@ -103,7 +95,7 @@ tests/logic/mv_ctrl_reset.sv simulates five copies of the controller at once, al
 
 ## Planted fault
 
-tests/faults/done_latch_no_reset.patch drops the reset of the `done` latch. It is aimed at the reset test, because the logic bench already misses on the clean design. With the patch, `signoff sim signoff/maevolt.toml reset --corner tt` on a patched copy of the project gave `unknown_outputs = 13` (row logic_reset missed), against 0 without it. `signoff run signoff/maevolt.toml --only faults` starts by running the whole specification on a clean copy, so the faults check is left to the full sign-off run.
+tests/faults/done_latch_no_reset.patch drops the reset of the `done` latch and is aimed at the reset test. With the patch, `signoff sim signoff/maevolt.toml reset --corner tt` on a patched copy of the project gave `unknown_outputs = 13` (row logic_reset missed), against 0 without it, and `python3 scripts/logic_sim.py reset` on a patched copy of the design with the ring clear gave 13 again. `signoff run signoff/maevolt.toml --only faults` starts by running the whole specification on a clean copy, so the faults check is left to the full sign-off run.
 
 ## Running
 
