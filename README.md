@@ -159,7 +159,7 @@ The top level `maevolt` (cells/maevolt.spice) has the ports vin, vss, vout and v
 
 ## Running
 
-The project needs the sign-off command `signoff`, ngspice 45, Yosys, Icarus Verilog, Magic, Netgen, KLayout, the sky130A PDK under `$PDK_ROOT`, and Python 3 with NumPy, Matplotlib and pytest. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every item that failed is listed in signoff/pending.
+The project needs the sign-off command `signoff`, ngspice 45, Yosys, Icarus Verilog, OpenSTA, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, Netgen, KLayout, the sky130A PDK under `$PDK_ROOT`, and Python 3 with NumPy, Matplotlib and pytest. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every item that failed is listed in signoff/pending.
 
 | Command | What it does |
 |---|---|
@@ -186,9 +186,10 @@ The project needs the sign-off command `signoff`, ngspice 45, Yosys, Icarus Veri
 | cells/ | hand-written SPICE subcircuits, one block a file; mv_divider.spice is typed out by scripts/gen_divider.py |
 | rtl/ | the controller in SystemVerilog |
 | layout/ | the Magic Tcl script that draws one flying-capacitor network from the kit's device generators |
-| scripts/ | the Yosys script and the converter that writes build/ctrl/mv_ctrl.spice, the Icarus benches' driver and its STA script, the divider generator, the layout picture, the crossings and step-control runs, and the run-time table |
+| scripts/ | the Yosys script and the converter that writes build/ctrl/mv_ctrl.spice, the Icarus benches' driver and its STA script, the divider generator, the layout pictures, the crossings, step-control and model-record runs, the datasheet writer, and the run-time table |
+| flow/ | the OpenROAD flow of the controller: its configuration, constraints, hooks and timing script |
 | benches/ | ngspice decks, one a bench; ctrl.sp runs the controller alone |
 | maevolt/ | the measurements that .meas cannot make (edge counts, settling), used as post-processing |
 | signoff/ | the configuration, the locked limits and the open items |
-| doc/ | the design review table, notes on the controller, its logic bench, the thresholds, the layout, the step-control check and the crossings, and a note for each design failure met |
+| doc/ | the datasheet, the design review table, notes on the controller, its logic bench and flow, the model and its records, the thresholds, the layout, the step-control check and the crossings, a note for each design failure met, and the plots and layout pictures |
 | tests/ | tests of the measurement code and scripts, with their inputs in tests/cases/, the planted faults in tests/faults/, the controller's Icarus smoke run in tests/smoke/ and its logic bench, reference model and reset test in tests/logic/ |
