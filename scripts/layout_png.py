@@ -2,7 +2,6 @@
 import sys
 
 import klayout.lay as lay
-import klayout.db as db
 
 GDS = "build/layout/mv_network.gds"
 PNG = "doc/mv_network_layout.png"
@@ -23,11 +22,11 @@ LAYERS = [
 ]
 
 
-def main(gds=GDS, png=PNG):
+def draw(gds, png, width, height, margin, texts=True):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "true")
+    view.set_config("text-visible", "true" if texts else "false")
     view.load_layout(gds, 0)
     view.max_hier()
     view.clear_layers()
@@ -40,8 +39,12 @@ def main(gds=GDS, png=PNG):
         node.dither_pattern = stipple
         view.insert_layer(view.end_layers(), node)
     box = view.active_cellview().layout().top_cell().dbbox()
-    view.zoom_box(box.enlarged(2.0, 2.0))
-    view.save_image(png, 900, 870)
+    view.zoom_box(box.enlarged(margin, margin))
+    view.save_image(png, width, height)
+
+
+def main(gds=GDS, png=PNG):
+    draw(gds, png, 900, 870, margin=2.0)
 
 
 if __name__ == "__main__":
