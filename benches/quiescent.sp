@@ -21,12 +21,12 @@ xdut vin 0 vout vref maevolt
 .save v(vout) v(vin) i(vsrc) v(xdut.below) v(xdut.fire_a) v(xdut.fire_b) v(xdut.rescue_on_n)
 + v(xdut.xctrl.phase) v(xdut.xctrl.done)
 .option klu method=gear newtrunc
-* The step is held at 20 ns and truncation is judged on node voltages (newtrunc). With 50 ns steps the
-* step across the fire comparator's trip failed to converge, and the retry started the controller's
-* latches in a fired state, so it fired ahead of `below`. The post-processing counts fires per crossing
+* The step is held at 10 ns and truncation is judged on node voltages (newtrunc). With longer steps the
+* step across the fire comparator's trip can fail to converge, and the retry can start the controller's
+* latches in a fired state, so it fires ahead of `below`. The post-processing counts fires per crossing
 * to expose any such fire.
 .csparam tstop={tstop}
-.tran 1n {tstop} 0 20n
+.tran 1n {tstop} 0 10n
 
 .control
 set wr_singlescale

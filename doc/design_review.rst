@@ -162,13 +162,13 @@ seen in a run of the landed design.
      - In whole-circuit runs the step in which the fire comparator trips can fail to converge, and
        the point that ngspice accepts after cutting the step has a controller latch in its other
        state with every input unchanged. The fire then starts 3 to 14 ns ahead of `below`, and at
-       50 ns steps the no-load bench fired with no crossing at all.
+       50 ns steps, and once at 20 ns, the no-load bench fired with no crossing at all.
      - major
-     - The no-load bench holds its largest step at 20 ns and judges truncation on node voltages
-       (newtrunc). The post-processing opens each crossing 20 ns ahead of its edge, so an early fire
-       is counted with its own crossing and a fire with no crossing still counts as an extra one.
-       Settings that keep the latches through a rejected step are not found yet. See the note on
-       fires ahead of `below`.
+     - The no-load bench holds its largest step at 10 ns, as every whole-circuit bench does, and
+       judges truncation on node voltages (newtrunc). The post-processing opens each crossing 20 ns
+       ahead of its edge, so an early fire is counted with its own crossing and a fire with no
+       crossing still counts as an extra one. Settings that keep the latches through a rejected
+       step at any length of step are not found yet. See the note on fires ahead of `below`.
      - Rows ``quiescent_fires`` and ``fires_per_crossing``, and the step-control check (same fire
        counts with the tolerances and the largest step halved), recorded in the step-control note.
    * - DR17

@@ -76,5 +76,10 @@ Three more settings of the no-load bench were run at tt through a scratch config
 | qnt50 | 50 ns, truncation on node voltages (newtrunc) | 82 | fires with no crossing, no figure |
 | qnt | 20 ns, newtrunc | 193 | quiescent_fires 1, iin_ua 4.94 uA, but 4 of 10 fires 3 to 14 ns ahead of `below` |
 | qntc | 20 ns, chgtol 1 fC and trtol 1 | more than 294 | stopped before its end, over the budget of one run |
+| quiescent (CI run at f1a21c7) | 20 ns, newtrunc | 170 | quiescent_fires 2: each of the 5 fires of network B came 6 to 10 ns ahead of `below`, and one had no crossing at all |
+| q_trap | 20 ns, newtrunc, trapezoidal rule | 150 | 3 of 4 fires of network B ahead of `below` |
+| q_rel4 | 20 ns, newtrunc, reltol 1e-4 | 299 | every fire 1.6 to 1.9 ns after `below`, iin_ua 4.951 uA |
+| q_t10 | 10 ns, newtrunc | 257 | every fire 1.6 to 1.9 ns after `below`, iin_ua 4.951 uA |
+| q_half | 5 ns, newtrunc, reltol, abstol, vntol and chgtol halved | 523 | every fire behind `below` as in q_t10, iin_ua 4.950 uA, transfer interval 46.08 us against 46.05 us |
 
-In qnt the flip still comes in the step across the comparator's trip (for example `phase` falls from 1.65 V to 0.2 V in 0.3 ns at 143.099 us with `below` at 0 V). The post-processing opens each crossing 20 ns ahead of its edge, so such a fire is counted with its own crossing. The no-load bench in CI runs as qnt does.
+In qnt the flip still comes in the step across the comparator's trip (for example `phase` falls from 1.65 V to 0.2 V in 0.3 ns at 143.099 us with `below` at 0 V). The post-processing opens each crossing 20 ns ahead of its edge, so such a fire is counted with its own crossing. The no-load bench ran as qnt does until a change that left the circuit's logic the same (a reset input on six ring stages, held inactive in this bench) moved the flip onto a crossing of its own, and the row quiescent_fires read 2 in the CI run at f1a21c7. The last five runs above start from that CI run's deck, and q_half is the step-control check of q_t10. Only the smaller steps, either tighter Newton and truncation tolerances (q_rel4) or a largest step of 10 ns (q_t10), kept every fire behind `below`. The no-load bench in CI now runs as q_t10 does, with the same largest step as every other whole-circuit bench.

@@ -12,7 +12,7 @@ The simulator. Each early fire comes at the step in which the fire comparator be
 
 ## Fix so far
 
-The no-load bench holds its largest step at 20 ns, which keeps every pulse whole and gives iin_ua again, at 297 CPU s against 154 s. An early fire is at most a few ns ahead of `below`, so the regulation figures are not moved by it, and the post-processing opens each crossing 20 ns ahead of its edge. Settings that keep the latches through a rejected step are not found yet. With truncation judged on node voltages as well (newtrunc), the no-load bench at 20 ns ran in 193 CPU s, its row quiescent_fires read 1 and iin_ua 4.94 uA, but 4 of 10 fires still came 3 to 14 ns ahead of `below` (run qnt, see the step-control note). The bench in CI runs so.
+At 20 ns the no-load bench kept every pulse whole and gives iin_ua again, at 297 CPU s against 154 s. An early fire is at most a few ns ahead of `below`, so the regulation figures are not moved by it, and the post-processing opens each crossing 20 ns ahead of its edge. Settings that keep the latches through a rejected step are not found yet. With truncation judged on node voltages as well (newtrunc), the no-load bench at 20 ns ran in 193 CPU s, its row quiescent_fires read 1 and iin_ua 4.94 uA, but 4 of 10 fires still came 3 to 14 ns ahead of `below` (run qnt, see the step-control note). The bench in CI ran so until the CI run at f1a21c7, where one of these flips came with no crossing and quiescent_fires read 2. At 10 ns the no-load bench kept every fire 1.6 to 1.9 ns behind `below` in 257 CPU s (run q_t10), and it now runs so, as every other whole-circuit bench does.
 
 ## Run
 
