@@ -24,42 +24,42 @@ Two identical flying-capacitor networks rest in their series phase between the r
 
 ## Results
 
-The table is the one that `signoff run signoff/maevolt.toml` wrote (build/signoff/maevolt/spec/table.md) in the clean-clone CI run of 2026-12-24 described below, with a column added by scripts/readme_results.py that names the netlist each row was simulated on. signoff says "on the schematic" whenever any block of a run comes from its schematic. In every whole-circuit row both flying-capacitor networks are the drawn and extracted mv_network (capacitance only) and the controller's kit cells are the kit's extracted layouts, while the comparators, divider, bias, start-up, rescue switch and output capacitor are schematics. This table was made before the model landed, so its model rows read not measured. The clean-clone CI run at commit 3dbd222, which added the model, met model_agreement at 0.45 to 0.91 mV (tt, ss_cold, ff_hot) and printed the stretch row model_efficiency_3v0 at 55.3 to 64.5 % against 65 %. Every other figure of that run is in doc/datasheet.md, written from it. The rows still not measured are the controller's logic bench and reset test and its flow, which signoff/pending lists.
+The table is the one that `signoff run signoff/maevolt.toml` wrote (build/signoff/maevolt/spec/table.md) in the clean-clone CI run of 2026-12-24 at commit 4c558cd described below, with a column added by scripts/readme_results.py that names the netlist each row was simulated on. That run ended in SIGNOFF PASS. signoff says "on the schematic" whenever any block of a run comes from its schematic. In every whole-circuit row both flying-capacitor networks are the drawn and extracted mv_network (capacitance only) and the controller's kit cells are the kit's extracted layouts, while the comparators, divider, bias, start-up, rescue switch and output capacitor are schematics. The model rows compare the model, with its parameters from block runs at the corner, against one whole-circuit run. The only row missed is the stretch row on the model's efficiency at 3.0 V, which gates nothing. doc/datasheet.md is written from the same run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
 | Rail mean at 100 uA, whole circuit, typical | at least 1.58, at most 1.75 | 1.657 | V | tt iload=100u | 1.657 | 1.657 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
-| Rail mean at 100 uA, whole circuit, every corner | at least 1.58, at most 1.75 | 1.6523 | V | ss_cold iload=100u | 1.6523 | 1.6625 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
-| Rail mean at 10 and 200 uA | at least 1.58, at most 1.75 | 1.6519 | V | ss_cold iload=200u | 1.6519 | 1.6674 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
-| Rail mean at 10 and 200 uA over the mismatch run | at least 1.58, at most 1.75 | 1.6406 | V | tt iload=200u sample 8 | 1.6406 | 1.6688 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
-| Rail ripple peak to peak at 200 uA | at most 50 | 34.614 | mV | tt iload=200u | 18.504 | 34.614 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
-| Efficiency at 100 uA and 3.3 V over whole transfers | at least 55 | 58.86 | % | tt iload=100u | 58.86 | 58.86 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
-| Input current at no load and 3.3 V | at most 10 | 4.9479 | uA | tt | 4.9479 | 4.9479 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| Rail mean at 100 uA, whole circuit, every corner | at least 1.58, at most 1.75 | 1.6523 | V | ss_cold iload=100u | 1.6523 | 1.6626 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| Rail mean at 10 and 200 uA | at least 1.58, at most 1.75 | 1.6518 | V | ss_cold iload=200u | 1.6518 | 1.6674 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| Rail mean at 10 and 200 uA over the mismatch run | at least 1.58, at most 1.75 | 1.6407 | V | tt iload=200u sample 8 | 1.6407 | 1.6688 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| Rail ripple peak to peak at 200 uA | at most 50 | 34.628 | mV | tt iload=200u | 18.224 | 34.628 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| Efficiency at 100 uA and 3.3 V over whole transfers | at least 55 | 58.805 | % | tt iload=100u | 58.805 | 58.805 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| Input current at no load and 3.3 V | at most 10 | 4.9514 | uA | tt | 4.9514 | 4.9514 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
 | Lowest rail in a 10 to 200 uA load step with 20 ns edges | at least 1.52 | 1.6413 | V | ss_cold | 1.6413 | 1.6433 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
 | Time from the load step until the rail is back above 1.58 V | at most 2 | 0 | us | tt | 0 | 0 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
-| Shift of the rail mean for a 3.6 to 3.0 V input fall in 1 us | at most 40 | 9.1511 | mV | ss_cold iload=10u | 2.15 | 9.1511 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| Shift of the rail mean for a 3.6 to 3.0 V input fall in 1 us | at most 40 | 9.1533 | mV | ss_cold iload=10u | 2.1138 | 9.1533 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
 | Time from the start of a 20 us input ramp until the rail stays within 1.58 to 1.75 V | at most 50 | 40.307 | us | ss_cold iload=200u | 19.199 | 40.307 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
 | Time after the end of the input ramp until the bias current is within 10 % of its settled value | at most 5 | 0 | us | tt tramp=20u | 0 | 0 | met on the schematic | schematic |
-| Model against transistors, rail mean at 100 uA | at most 10 |  | mV |  |  |  | not measured | none: not built |
-| Model efficiency at 100 uA and 3.0 V | at least 65 |  | % |  |  |  | not measured (stretch) | none: not built |
-| Controller bench failures against its reference model | at most 0 |  |  |  |  |  | not measured | none: not built |
-| Unknown controller outputs after reset, in Icarus | at most 0 |  |  |  |  |  | not measured | none: not built |
-| Worst slack of the routed controller at the slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured | none: not built |
-| Worst slack of the routed controller at the fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured | none: not built |
-| Routing and DRC violations of the routed controller | at most 0 |  |  |  |  |  | not measured | none: not built |
+| Model against transistors, rail mean at 100 uA | at most 10 | 0.90746 | mV | ss_cold | 0.45878 | 0.90746 | met on the schematic | model, from block runs at the corner, against one whole-circuit run as above |
+| Model efficiency at 100 uA and 3.0 V | at least 65 | 55.263 | % | ff_hot | 55.263 | 64.534 | missed on the schematic (stretch) | model, from block runs at the corner, against one whole-circuit run as above |
+| Controller bench failures against its reference model | at most 0 | 0 |  | tt | 0 | 0 | met | controller's synthesised netlist in Icarus |
+| Unknown controller outputs after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met | controller's synthesised netlist in Icarus |
+| Worst slack of the routed controller at the slow corner, 5 % derate | at least 0 | 0.8877 | ns | tt | 0.8877 | 0.8877 | met | controller placed and routed by OpenROAD |
+| Worst slack of the routed controller at the fast corner, 5 % derate | at least 0 | 0.2231 | ns | tt | 0.2231 | 0.2231 | met | controller placed and routed by OpenROAD |
+| Routing and DRC violations of the routed controller | at most 0 | 0 |  | tt | 0 | 0 | met | controller placed and routed by OpenROAD |
 | Transfers fired per crossing of the fire threshold at 10 uA | at least 1, at most 1 | 1 |  | tt iload=10u | 1 | 1 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
 | Transfers fired per crossing of the fire threshold at no load | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
-| Efficiency at 100 uA and 3.3 V, 2 points clear of the specification's 55 % | at least 57 | 58.86 | % | tt iload=100u | 58.86 | 58.86 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| Efficiency at 100 uA and 3.3 V, 2 points clear of the specification's 55 % | at least 57 | 58.805 | % | tt iload=100u | 58.805 | 58.805 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
 | Rescue switch turn-ons over the measured transfers at 100 uA | at most 0 | 0 |  | tt iload=100u | 0 | 0 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
-| Rail mean over three load steps between 10 and 200 uA, from the first transfer after the first step | at least 1.58, at most 1.75 | 1.6552 | V | ss_cold | 1.6552 | 1.6646 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| Rail mean over three load steps between 10 and 200 uA, from the first transfer after the first step | at least 1.58, at most 1.75 | 1.6556 | V | ss_cold | 1.6556 | 1.6646 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
 | Rescue switch turn-ons from the first of three load steps between 10 and 200 uA on | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
 | Highest rail in a cold start from a 20 us ramp | at most 1.75 | 1.6822 | V | ff_hot iload=10u | 1.6524 | 1.6822 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
 | Network transfers after the rail has settled in a cold start | at least 1 | 9 |  | tt iload=10u | 9 | 14 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
-| Re-arm time less the fire comparator's release, worst fire at 10 uA | at least 5 | 25.256 | ns | ff_hot iload=10u | 25.256 | 61.654 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| Re-arm time less the fire comparator's release, worst fire at 10 uA | at least 5 | 25.237 | ns | ff_hot iload=10u | 25.237 | 61.956 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
 | Rail when rst_n rises, VREF arriving 30 us after the start of the input ramp | at least 1.5 | 1.6059 | V | ss_cold iload=10u vref_rise=2u vref_start=30u | 1.6059 | 1.6222 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
 | Bias sink current when bias_ok rises, as a share of its settled value | at least 1 | 1.2981 | % | ff_hot tramp=1m | 1.2981 | 99.887 | met on the schematic | schematic |
 | Rail when rst_n rises, VREF rising with VIN over a 20 us ramp | at least 1.5 | 1.5511 | V | ff_hot iload=10u | 1.5511 | 1.6136 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
-| Highest rail in a start on a 1 ms input ramp from its operating point at 2.3 V, VREF present | at most 1.75 | 1.6301 | V | ss_cold iload=10u tmark=1u tramp=1m vfrom=2.3 vref0=1.2 | 1.614 | 1.6301 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| Highest rail in a start on a 1 ms input ramp from its operating point at 2.3 V, VREF present | at most 1.75 | 1.6302 | V | ss_cold iload=10u tmark=1u tramp=1m vfrom=2.3 vref0=1.2 | 1.614 | 1.6302 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
 | Rail when rst_n rises in a start on a 1 ms input ramp from its operating point at 2.3 V, VREF present | at least 1.5 | 1.6036 | V | ss_cold iload=10u tmark=1u tramp=1m vfrom=2.3 vref0=1.2 | 1.6036 | 1.6138 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
 | Network transfers after the rail has settled in a start on a 1 ms input ramp from 2.3 V | at least 1 | 9 |  | tt iload=10u tmark=1u tramp=1m vfrom=2.3 vref0=1.2 | 9 | 9 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
 | Lowest flying-capacitor node of one network | at least -0.3 | -0.2962 | V | ff_hot | -0.2962 | -0.27697 | met | network drawn and extracted |
@@ -71,22 +71,22 @@ The table is the one that `signoff run signoff/maevolt.toml` wrote (build/signof
 | Rescue switch current with the rail at 1.6 V | at least 0.5, at most 2 | 0.87464 | mA | ss_cold | 0.87464 | 1.0444 | met on the schematic | schematic |
 | Input at which vin_ok rises on a slow ramp | at most 2.9 | 2.69 | V | ss_cold | 2.4982 | 2.69 | met on the schematic | schematic |
 | Highest vin_ok while VREF has not yet arrived | at most 0.3 | 0.058144 | V | ss_cold | 0.026836 | 0.058144 | met on the schematic | schematic |
-| Controller alone, first fire after the reset release with below held high | at most 5 | 1.9646 | ns | ss_cold | 0.81514 | 1.9646 | met | controller's kit cells extracted |
+| Controller alone, first fire after the reset release with below held high | at most 5 | 2.0928 | ns | ss_cold | 0.83122 | 2.0928 | met | controller's kit cells extracted |
 | Controller alone, fires on the network that fired last, or not on A first after a reset | at most 0 | 0 |  | tt | 0 | 0 | met | controller's kit cells extracted |
 | Controller alone, pulses of below that fire nothing within one re-arm time | at most 0 | 0 |  | tt | 0 | 0 | met | controller's kit cells extracted |
 | Controller alone, trials of the re-arm edge sweep with a missing, extra or misplaced fire | at most 0 | 0 |  | tt | 0 | 0 | met | controller's kit cells extracted |
 | Controller alone, the sweep fires at the re-arm edge in some trials and not in others | at least 1 | 1 |  | tt | 1 | 1 | met | controller's kit cells extracted |
 | Controller alone, fires for a lone pulse of below | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met | controller's kit cells extracted |
 | Controller alone, fires after a reset in mid-pulse and before the next pulse of below | at most 0 | 0 |  | tt | 0 | 0 | met | controller's kit cells extracted |
-| Controller alone, end of the fire pulse after rst_n falls in mid-pulse | at most 3 | 1.0647 | ns | ss_cold | 0.54299 | 1.0647 | met | controller's kit cells extracted |
-| Controller alone, transfer pulse T_p | at least 14, at most 60 | 14.944 | ns | ff_hot | 14.944 | 42.166 | met | controller's kit cells extracted |
-| Controller alone, shortest fire pulse against T_p | at least 95 | 99.351 | % | tt | 99.351 | 99.984 | met | controller's kit cells extracted |
-| Controller alone, longest fire pulse against T_p | at most 110 | 107.96 | % | ss_cold | 103.94 | 107.96 | met | controller's kit cells extracted |
-| Controller alone, largest change of the back-to-back re-arm time with below held | at most 5 | 1.6753 | % | ss_cold | 1.1336 | 1.6753 | met | controller's kit cells extracted |
-| Controller alone, re-arm time T_r from rest, typical | at least 34 | 67.987 | ns | tt | 67.987 | 67.987 | met | controller's kit cells extracted |
-| Controller alone, re-arm time T_r from rest, ss_cold | at least 82 | 124.34 | ns | ss_cold | 124.34 | 124.34 | met | controller's kit cells extracted |
-| Controller alone, re-arm time T_r from rest, ff_hot | at least 23 | 43.846 | ns | ff_hot | 43.846 | 43.846 | met | controller's kit cells extracted |
-| Controller alone, energy a transfer from the rail, typical | at most 3.5 | 3.4101 | pJ | tt | 3.4101 | 3.4101 | met | controller's kit cells extracted |
+| Controller alone, end of the fire pulse after rst_n falls in mid-pulse | at most 3 | 1.0607 | ns | ss_cold | 0.53936 | 1.0607 | met | controller's kit cells extracted |
+| Controller alone, transfer pulse T_p | at least 14, at most 60 | 14.923 | ns | ff_hot | 14.923 | 42.144 | met | controller's kit cells extracted |
+| Controller alone, shortest fire pulse against T_p | at least 95 | 99.117 | % | ff_hot | 99.117 | 99.597 | met | controller's kit cells extracted |
+| Controller alone, longest fire pulse against T_p | at most 110 | 108.32 | % | ss_cold | 103.98 | 108.32 | met | controller's kit cells extracted |
+| Controller alone, largest change of the back-to-back re-arm time with below held | at most 5 | 1.7467 | % | ss_cold | 1.2438 | 1.7467 | met | controller's kit cells extracted |
+| Controller alone, re-arm time T_r from rest, typical | at least 34 | 68.091 | ns | tt | 68.091 | 68.091 | met | controller's kit cells extracted |
+| Controller alone, re-arm time T_r from rest, ss_cold | at least 82 | 124.62 | ns | ss_cold | 124.62 | 124.62 | met | controller's kit cells extracted |
+| Controller alone, re-arm time T_r from rest, ff_hot | at least 23 | 43.814 | ns | ff_hot | 43.814 | 43.814 | met | controller's kit cells extracted |
+| Controller alone, energy a transfer from the rail, typical | at most 3.5 | 3.4099 | pJ | tt | 3.4099 | 3.4099 | met | controller's kit cells extracted |
 | Fire threshold at the rail, mean of the mismatch run | at least 1.646, at most 1.654 | 1.651 | V | tt, mean of 30 samples | 1.651 | 1.651 | met on the schematic | schematic |
 | Fire threshold at the rail, sigma of the mismatch run | at most 0.0145 | 0.0066841 | V | tt, sigma of 30 samples | 0.0066841 | 0.0066841 | met on the schematic | schematic |
 | Fire threshold at the rail, every sample of the mismatch run | at least 1.61, at most 1.69 | 1.6361 | V | tt sample 5 | 1.6361 | 1.6632 | met on the schematic | schematic |
@@ -96,25 +96,29 @@ The table is the one that `signoff run signoff/maevolt.toml` wrote (build/signof
 | Fire threshold at the rail without mismatch | at least 1.64, at most 1.66 | 1.6526 | V | ff_hot | 1.6503 | 1.6526 | met on the schematic | schematic |
 | Fire less rescue threshold without mismatch | at least 50, at most 80 | 66.098 | mV | ff_hot | 65.8 | 66.098 | met on the schematic | schematic |
 
+signoff's faults check ran the three planted faults of this configuration on patched copies, and each failed its row: a smaller input pair in the fire comparator (threshold_fire_sigma), a slip in the digits of the rescue switch's output mirror (rescue_limit) and a lost reset on the controller's `done` latch (logic_reset).
+
+The controller's logic bench and reset test run on its synthesised netlist in Icarus, timed by an SDF from the tt Liberty (doc/logic.md). The stock OpenROAD flow places and routes the same netlist on sky130hd and times it at the slow and fast Liberty corners with a 5 % derate (doc/flow.md, picture in doc/mv_ctrl_layout.png). Its constraints leave some self-timed paths untimed, and the flow note lists them.
+
 The drawn network has a configuration of its own. `signoff run signoff/mv_network.toml` ended in SIGNOFF PASS in the same CI run: zero DRC errors with the kit's KLayout deck and Magic, an LVS match, a capacitance-only extraction, its own row on the charge per transfer at 95.1 to 100.9 % of the ideal over tt, ss_cold and ff_hot (limit 90 %) on the extracted netlist, and its planted fault caught by LVS. The layout, its matching and its extracted capacitances are in the layout note (doc/layout.md), and a picture is in doc/mv_network_layout.png.
 
 ### Checks outside CI
 
-- Step control: `make stepcheck` reran the regulation bench (100 uA) and the load-step bench at tt with every tolerance and the largest step halved. Every fire count was equal and every figure agreed within 1 mV and 0.2 % (STEPCHECK PASS, runs in /tmp/mv/stepcheck, see the step-control note). The controller's latches can still flip in the step across the fire comparator's trip when that step fails to converge, which moves a fire 3 to 14 ns ahead of `below` without changing any count (DR16 in the design review).
+- Step control: `make stepcheck` reran the regulation bench (100 uA) and the load-step bench at tt of this commit with every tolerance and the largest step halved, and ended in STEPCHECK FAIL. Every fire count was equal and every figure agreed within 1 mV and 0.2 % except the load-step bench's rail mean over the steps, which moved by 2.4 mV. At the first step to 200 uA the rail's peak after a transfer was 0.25 mV lower in the default run, so the fire comparator released only after the re-arm and the default run made a back-to-back transfer that the halved run did not. The two runs then followed different valid sequences (see the step-control note). signoff/pending lists the miss. The no-load bench at its 10 ns step gave the same fires and an input current within 0.03 % with its step control halved (run q_half). The controller's latches can still flip in the step across the fire comparator's trip when that step fails to converge at longer steps (DR16 in the design review).
 - Crossings: `make crossings` ran every block bench at six crossings of the specification's ranges (doc/crossings.md). Every row held except the network's lowest node at ss, -40 C, 3.6 V with high R and C (-0.333 V against our own -0.3 V), which signoff/pending lists.
 
 ### Energy a transfer
 
-The split below is made by scripts/energy_split.py from the same CI run, at 100 uA and tt, where a transfer lasts 0.466 us. The load's share is the efficiency (58.86 %). The ratio's share is the charge-sharing loss of an ideal 2/3 network at this rail, 3.3 V × 2/3 × Q less 1.65 V × Q. The drives come from the network bench on the extracted network, and read about 5 pJ high, because Magic's sky130A rules count the MIM capacitors' metal4 coupling on top of the MIM devices (see the layout note), which is why the rest comes out slightly negative. The controller's share is what the controller bench meters from the rail (3.41 pJ, 2.91 pJ before the re-arm time was lengthened by one lap).
+The split below is made by scripts/energy_split.py from the same CI run, at 100 uA and tt, where a transfer lasts 0.466 us. The load's share is the efficiency (58.80 %). The ratio's share is the charge-sharing loss of an ideal 2/3 network at this rail, 3.3 V × 2/3 × Q less 1.65 V × Q. The drives come from the network bench on the extracted network, and read about 5 pJ high, because Magic's sky130A rules count the MIM capacitors' metal4 coupling on top of the MIM devices (see the layout note), which is why the rest comes out slightly negative. The controller's share is what the controller bench meters from the rail (3.41 pJ, 2.91 pJ before the re-arm time was lengthened by one lap).
 
 | Part | pJ a transfer | Share (%) |
 |---|---|---|
-| delivered to the load | 77.3 | 58.9 |
+| delivered to the load | 77.3 | 58.8 |
 | charge sharing of the 2/3 ratio | 25.3 | 19.3 |
 | drives of the network (level shifter, phase order, drivers) | 18.7 | 14.2 |
 | controller, from the rail | 3.4 | 2.6 |
 | no-load input current over one transfer interval | 7.6 | 5.8 |
-| rest (switch conduction, rescue path, and what the no-load current counts twice) | -1.0 | -0.8 |
+| rest (switch conduction, rescue path, and what the no-load current counts twice) | -0.9 | -0.7 |
 | from the input in all | 131.4 | 100.0 |
 
 ### CPU time
@@ -123,19 +127,22 @@ Each simulation run is one ngspice thread. The seconds below are the wall time o
 
 | Bench | Runs | Longest (s) | Minutes in all |
 |---|---|---|---|
-| regulation | 9 | 86 (ss_cold, 10 uA) | 10.5 |
-| regulation, mismatch samples | 20 | 95 (tt, 10 uA, sample 9) | 26.1 |
-| linestep | 6 | 244 (ff_hot, 10 uA) | 23.0 |
-| startup | 12 | 93 (ff_hot, 10 uA) | 13.5 |
-| loadstep | 3 | 296 (ss_cold) | 10.8 |
-| quiescent | 1 | 183 (tt) | 3.0 |
-| ctrl | 3 | 101 (ss_cold) | 5.0 |
-| comparator | 3 | 60 (ss_cold) | 2.5 |
-| thresholds, with mismatch samples and the planted fault | 63 | 3 | 3.1 |
-| network, in both configurations | 6 | 16 (ss_cold) | 1.4 |
-| start, bias, rescue | 12 | 21 (start, ss_cold) | 1.3 |
+| regulation | 9 | 206 (ss_cold, 10 uA) | 22.6 |
+| regulation, mismatch samples | 20 | 166 (tt, 10 uA, sample 4) | 40.6 |
+| linestep | 6 | 404 (ss_cold, 10 uA) | 36.5 |
+| model, 12 runs a corner | 36 | 149 (controller, ss_cold) | 20.6 |
+| startup | 12 | 123 (ss_cold, 10 uA, 1 ms ramp) | 18.4 |
+| loadstep | 3 | 474 (ss_cold) | 16.5 |
+| ctrl | 3 | 145 (tt) | 7.0 |
+| quiescent | 1 | 372 (tt) | 6.2 |
+| thresholds, with mismatch samples and the planted fault | 63 | 6 | 4.8 |
+| comparator | 3 | 80 (ss_cold) | 3.6 |
+| start, bias, rescue, with the planted rescue fault | 15 | 31 (start, ff_hot) | 2.1 |
+| network, in both configurations | 6 | 23 (ff_hot) | 1.8 |
 
-The 138 runs took 100.5 minutes in all and the longest 296 s. The whole `.ci/run` in a fresh clone (`git clone`, then `HOME=$(mktemp -d) bash .ci/run`) took 829 s of wall time on 8 cores and 100.1 CPU-minutes, as the script prints, against a budget of 180. A last clean-clone run on the final commit, after changes that leave every figure the same, gave the same table in 882 s and 106.4 CPU-minutes (138 runs, 107.0 minutes in all, the longest 292 s). The clean-clone run at 3dbd222, with the model bench added (285 to 366 s a corner), took 1065 s of wall time and 114.0 CPU-minutes. On 2 cores the simulations alone need about 50 minutes.
+The 177 runs took 180.8 minutes in all. The commands outside ngspice took 3 s each for the logic bench and the reset test and 71 s for the flow (76.1 CPU s as flow/run.sh prints, on at most 2 threads). The whole `.ci/run` in a fresh clone (`git clone`, then `HOME=$(mktemp -d) bash .ci/run`) took 1517 s of wall time on 8 cores and 178.4 CPU-minutes, as the script prints, against a budget of 180.
+
+That is close to the budget, and the cause is the machine rather than the benches. The clean-clone run at 3dbd222, before the ring clear of the controller, the no-load bench's shorter step and the Icarus and flow commands, took 114.0 CPU-minutes, and the one at f1a21c7, which differs from this one only in the no-load bench's step, took 139.5. The load-step run at ss_cold took 296, 341 and 474 s in those three runs, and 310 CPU s when it was run alone on this machine after the last one. Runs that share the 8 cores slow each other down, by an amount that changed from one CI run to the next. Run alone, the longest runs stay under 6 minutes of CPU (the load step at ss_cold 310 s, the no-load bench 257 s). On 2 cores the whole run needs about 90 minutes at this run's CPU time.
 
 ## Model
 

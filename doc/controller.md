@@ -48,7 +48,7 @@ A back-to-back fire pulse is up to 8 % longer than one from rest, because the ri
 
 The whole circuit regulates with this controller at every corner and load. Its figures are in the README, from the CI run.
 
-The ring clear was added after the results above. With it, `signoff sim` of the ctrl bench at tt (run folder ctrl_clear_tt) gave T_p 23.19 ns, T_r 68.09 ns from rest and 69.07 ns back to back, the first fire after the reset release 1.19 ns, the pulse left after rst_n falls 0.69 ns and 3.41 pJ a transfer, with no lock-up, stray fire, alternation error or sweep failure. The other two corners were run only in the CI run of the README.
+The ring clear was added after the results above. With it, `signoff sim` of the ctrl bench at tt (run folder ctrl_clear_tt) gave T_p 23.19 ns, T_r 68.09 ns from rest and 69.07 ns back to back, the first fire after the reset release 1.19 ns, the pulse left after rst_n falls 0.69 ns and 3.41 pJ a transfer, with no lock-up, stray fire, alternation error or sweep failure. In the clean-clone CI run at 4c558cd the ctrl bench gave the same figures at tt, and at ss_cold and ff_hot T_p 42.1 and 14.9 ns, T_r from rest 124.6 and 43.8 ns, the longest pulse 108.3 and 104.0 % of T_p, the first fire after the release 2.09 and 0.83 ns, the pulse left after rst_n falls 1.06 and 0.54 ns, and 2.97 and 4.19 pJ a transfer.
 
 The controller contains 31 cells and 325 transistors, 130 of them in the ring.
 

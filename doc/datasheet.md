@@ -2,7 +2,7 @@
 
 Maevolt is a clockless 2/3 step-down switched-capacitor converter in SKY130 that holds a 1.65 V always-on rail at 0 to 200 uA from a 3.0 to 3.6 V cell. A comparator on the divided rail fires two interleaved flying-capacitor networks in turn, with no oscillator, and a current-limited PMOS rescue switch catches overload and starts the rail from cold.
 
-Every figure below comes from one run, the clean-clone CI run of 2026-12-24 at commit 3dbd222: `signoff run` of signoff/maevolt.toml (verdict OPEN) and of signoff/mv_network.toml (verdict PASS). This file and its plots were written by scripts/datasheet.py from that run's spec/table.md, spec/values.csv, run logs and waveforms.
+Every figure below comes from one run, the clean-clone CI run of 2026-12-24 at commit 4c558cd: `signoff run` of signoff/maevolt.toml (verdict PASS) and of signoff/mv_network.toml (verdict PASS). This file and its plots were written by scripts/datasheet.py from that run's spec/table.md, spec/values.csv, run logs and waveforms.
 
 ## Ports
 
@@ -30,27 +30,27 @@ The model (maevolt/model.py) takes its parameters from block runs of the model b
 
 | Row | Where | Value | Unit |
 |---|---|---|---|
-| model_agreement | tt | 0.7674 | mV |
-| model_agreement | ss_cold | 0.9051 | mV |
-| model_agreement | ff_hot | 0.4465 | mV |
-| model_efficiency_3v0 | tt | 61.09 | % |
-| model_efficiency_3v0 | ss_cold | 64.52 | % |
-| model_efficiency_3v0 | ff_hot | 55.27 | % |
+| model_agreement | tt | 0.7582 | mV |
+| model_agreement | ss_cold | 0.9075 | mV |
+| model_agreement | ff_hot | 0.4588 | mV |
+| model_efficiency_3v0 | tt | 61.1 | % |
+| model_efficiency_3v0 | ss_cold | 64.53 | % |
+| model_efficiency_3v0 | ff_hot | 55.26 | % |
 
 model_efficiency_3v0 is a stretch row of 65 % and is missed at every corner. The comparator noise that the model bench prints (noise_uv_rms) is an estimate from .noise of the comparator's front end, since ngspice has no periodic noise analysis.
 
 ## Energy a transfer
 
-At 100 uA and tt, from the regulation, network, controller and no-load runs of the clean-clone CI run of 2026-12-24 at commit 3dbd222.
+At 100 uA and tt, from the regulation, network, controller and no-load runs of the clean-clone CI run of 2026-12-24 at commit 4c558cd.
 
 | Part | pJ a transfer | Share (%) |
 |---|---|---|
-| delivered to the load | 77.3 | 58.9 |
+| delivered to the load | 77.3 | 58.8 |
 | charge sharing of the 2/3 ratio | 25.3 | 19.3 |
 | drives of the network (level shifter, phase order, drivers) | 18.7 | 14.2 |
 | controller, from the rail | 3.4 | 2.6 |
 | no-load input current over one transfer interval | 7.6 | 5.8 |
-| rest (switch conduction, rescue path, and what the no-load current counts twice) | -1.0 | -0.8 |
+| rest (switch conduction, rescue path, and what the no-load current counts twice) | -0.9 | -0.7 |
 | from the input in all | 131.4 | 100.0 |
 
 ## Curves
@@ -67,6 +67,8 @@ Model curves at each corner's parameters, at 3.0, 3.3 and 3.6 V, with the whole-
 
 ![Flying-capacitor network](mv_network_layout.png)
 
+![Routed controller](mv_ctrl_layout.png)
+
 ## Every row
 
 Status says 'on the schematic' whenever any block of the run is a schematic. The last column names what each row's bench simulates.
@@ -74,37 +76,37 @@ Status says 'on the schematic' whenever any block of the run is a schematic. The
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
 | Rail mean at 100 uA, whole circuit, typical | at least 1.58, at most 1.75 | 1.657 | V | tt iload=100u | 1.657 | 1.657 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
-| Rail mean at 100 uA, whole circuit, every corner | at least 1.58, at most 1.75 | 1.6523 | V | ss_cold iload=100u | 1.6523 | 1.6625 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
-| Rail mean at 10 and 200 uA | at least 1.58, at most 1.75 | 1.6519 | V | ss_cold iload=200u | 1.6519 | 1.6674 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
-| Rail mean at 10 and 200 uA over the mismatch run | at least 1.58, at most 1.75 | 1.6406 | V | tt iload=200u sample 8 | 1.6406 | 1.6688 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
-| Rail ripple peak to peak at 200 uA | at most 50 | 34.614 | mV | tt iload=200u | 18.504 | 34.614 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
-| Efficiency at 100 uA and 3.3 V over whole transfers | at least 55 | 58.86 | % | tt iload=100u | 58.86 | 58.86 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
-| Input current at no load and 3.3 V | at most 10 | 4.9479 | uA | tt | 4.9479 | 4.9479 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| Rail mean at 100 uA, whole circuit, every corner | at least 1.58, at most 1.75 | 1.6523 | V | ss_cold iload=100u | 1.6523 | 1.6626 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| Rail mean at 10 and 200 uA | at least 1.58, at most 1.75 | 1.6518 | V | ss_cold iload=200u | 1.6518 | 1.6674 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| Rail mean at 10 and 200 uA over the mismatch run | at least 1.58, at most 1.75 | 1.6407 | V | tt iload=200u sample 8 | 1.6407 | 1.6688 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| Rail ripple peak to peak at 200 uA | at most 50 | 34.628 | mV | tt iload=200u | 18.224 | 34.628 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| Efficiency at 100 uA and 3.3 V over whole transfers | at least 55 | 58.805 | % | tt iload=100u | 58.805 | 58.805 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| Input current at no load and 3.3 V | at most 10 | 4.9514 | uA | tt | 4.9514 | 4.9514 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
 | Lowest rail in a 10 to 200 uA load step with 20 ns edges | at least 1.52 | 1.6413 | V | ss_cold | 1.6413 | 1.6433 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
 | Time from the load step until the rail is back above 1.58 V | at most 2 | 0 | us | tt | 0 | 0 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
-| Shift of the rail mean for a 3.6 to 3.0 V input fall in 1 us | at most 40 | 9.1511 | mV | ss_cold iload=10u | 2.15 | 9.1511 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| Shift of the rail mean for a 3.6 to 3.0 V input fall in 1 us | at most 40 | 9.1533 | mV | ss_cold iload=10u | 2.1138 | 9.1533 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
 | Time from the start of a 20 us input ramp until the rail stays within 1.58 to 1.75 V | at most 50 | 40.307 | us | ss_cold iload=200u | 19.199 | 40.307 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
 | Time after the end of the input ramp until the bias current is within 10 % of its settled value | at most 5 | 0 | us | tt tramp=20u | 0 | 0 | met on the schematic | schematic |
-| Model against transistors, rail mean at 100 uA | at most 10 | 0.90515 | mV | ss_cold | 0.44648 | 0.90515 | met on the schematic | model, from block runs at the corner, against one whole-circuit run as above |
-| Model efficiency at 100 uA and 3.0 V | at least 65 | 55.274 | % | ff_hot | 55.274 | 64.52 | missed on the schematic (stretch) | model, from block runs at the corner, against one whole-circuit run as above |
-| Controller bench failures against its reference model | at most 0 |  |  |  |  |  | not measured | controller's synthesised netlist in Icarus |
-| Unknown controller outputs after reset, in Icarus | at most 0 |  |  |  |  |  | not measured | controller's synthesised netlist in Icarus |
-| Worst slack of the routed controller at the slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured | controller placed and routed by OpenROAD |
-| Worst slack of the routed controller at the fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured | controller placed and routed by OpenROAD |
-| Routing and DRC violations of the routed controller | at most 0 |  |  |  |  |  | not measured | controller placed and routed by OpenROAD |
+| Model against transistors, rail mean at 100 uA | at most 10 | 0.90746 | mV | ss_cold | 0.45878 | 0.90746 | met on the schematic | model, from block runs at the corner, against one whole-circuit run as above |
+| Model efficiency at 100 uA and 3.0 V | at least 65 | 55.263 | % | ff_hot | 55.263 | 64.534 | missed on the schematic (stretch) | model, from block runs at the corner, against one whole-circuit run as above |
+| Controller bench failures against its reference model | at most 0 | 0 |  | tt | 0 | 0 | met | controller's synthesised netlist in Icarus |
+| Unknown controller outputs after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met | controller's synthesised netlist in Icarus |
+| Worst slack of the routed controller at the slow corner, 5 % derate | at least 0 | 0.8877 | ns | tt | 0.8877 | 0.8877 | met | controller placed and routed by OpenROAD |
+| Worst slack of the routed controller at the fast corner, 5 % derate | at least 0 | 0.2231 | ns | tt | 0.2231 | 0.2231 | met | controller placed and routed by OpenROAD |
+| Routing and DRC violations of the routed controller | at most 0 | 0 |  | tt | 0 | 0 | met | controller placed and routed by OpenROAD |
 | Transfers fired per crossing of the fire threshold at 10 uA | at least 1, at most 1 | 1 |  | tt iload=10u | 1 | 1 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
 | Transfers fired per crossing of the fire threshold at no load | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
-| Efficiency at 100 uA and 3.3 V, 2 points clear of the specification's 55 % | at least 57 | 58.86 | % | tt iload=100u | 58.86 | 58.86 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| Efficiency at 100 uA and 3.3 V, 2 points clear of the specification's 55 % | at least 57 | 58.805 | % | tt iload=100u | 58.805 | 58.805 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
 | Rescue switch turn-ons over the measured transfers at 100 uA | at most 0 | 0 |  | tt iload=100u | 0 | 0 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
-| Rail mean over three load steps between 10 and 200 uA, from the first transfer after the first step | at least 1.58, at most 1.75 | 1.6552 | V | ss_cold | 1.6552 | 1.6646 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| Rail mean over three load steps between 10 and 200 uA, from the first transfer after the first step | at least 1.58, at most 1.75 | 1.6556 | V | ss_cold | 1.6556 | 1.6646 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
 | Rescue switch turn-ons from the first of three load steps between 10 and 200 uA on | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
 | Highest rail in a cold start from a 20 us ramp | at most 1.75 | 1.6822 | V | ff_hot iload=10u | 1.6524 | 1.6822 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
 | Network transfers after the rail has settled in a cold start | at least 1 | 9 |  | tt iload=10u | 9 | 14 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
-| Re-arm time less the fire comparator's release, worst fire at 10 uA | at least 5 | 25.256 | ns | ff_hot iload=10u | 25.256 | 61.654 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| Re-arm time less the fire comparator's release, worst fire at 10 uA | at least 5 | 25.237 | ns | ff_hot iload=10u | 25.237 | 61.956 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
 | Rail when rst_n rises, VREF arriving 30 us after the start of the input ramp | at least 1.5 | 1.6059 | V | ss_cold iload=10u vref_rise=2u vref_start=30u | 1.6059 | 1.6222 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
 | Bias sink current when bias_ok rises, as a share of its settled value | at least 1 | 1.2981 | % | ff_hot tramp=1m | 1.2981 | 99.887 | met on the schematic | schematic |
 | Rail when rst_n rises, VREF rising with VIN over a 20 us ramp | at least 1.5 | 1.5511 | V | ff_hot iload=10u | 1.5511 | 1.6136 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
-| Highest rail in a start on a 1 ms input ramp from its operating point at 2.3 V, VREF present | at most 1.75 | 1.6301 | V | ss_cold iload=10u tmark=1u tramp=1m vfrom=2.3 vref0=1.2 | 1.614 | 1.6301 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| Highest rail in a start on a 1 ms input ramp from its operating point at 2.3 V, VREF present | at most 1.75 | 1.6302 | V | ss_cold iload=10u tmark=1u tramp=1m vfrom=2.3 vref0=1.2 | 1.614 | 1.6302 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
 | Rail when rst_n rises in a start on a 1 ms input ramp from its operating point at 2.3 V, VREF present | at least 1.5 | 1.6036 | V | ss_cold iload=10u tmark=1u tramp=1m vfrom=2.3 vref0=1.2 | 1.6036 | 1.6138 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
 | Network transfers after the rail has settled in a start on a 1 ms input ramp from 2.3 V | at least 1 | 9 |  | tt iload=10u tmark=1u tramp=1m vfrom=2.3 vref0=1.2 | 9 | 9 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
 | Lowest flying-capacitor node of one network | at least -0.3 | -0.2962 | V | ff_hot | -0.2962 | -0.27697 | met | network drawn and extracted |
@@ -116,22 +118,22 @@ Status says 'on the schematic' whenever any block of the run is a schematic. The
 | Rescue switch current with the rail at 1.6 V | at least 0.5, at most 2 | 0.87464 | mA | ss_cold | 0.87464 | 1.0444 | met on the schematic | schematic |
 | Input at which vin_ok rises on a slow ramp | at most 2.9 | 2.69 | V | ss_cold | 2.4982 | 2.69 | met on the schematic | schematic |
 | Highest vin_ok while VREF has not yet arrived | at most 0.3 | 0.058144 | V | ss_cold | 0.026836 | 0.058144 | met on the schematic | schematic |
-| Controller alone, first fire after the reset release with below held high | at most 5 | 1.9646 | ns | ss_cold | 0.81514 | 1.9646 | met | controller's kit cells extracted |
+| Controller alone, first fire after the reset release with below held high | at most 5 | 2.0928 | ns | ss_cold | 0.83122 | 2.0928 | met | controller's kit cells extracted |
 | Controller alone, fires on the network that fired last, or not on A first after a reset | at most 0 | 0 |  | tt | 0 | 0 | met | controller's kit cells extracted |
 | Controller alone, pulses of below that fire nothing within one re-arm time | at most 0 | 0 |  | tt | 0 | 0 | met | controller's kit cells extracted |
 | Controller alone, trials of the re-arm edge sweep with a missing, extra or misplaced fire | at most 0 | 0 |  | tt | 0 | 0 | met | controller's kit cells extracted |
 | Controller alone, the sweep fires at the re-arm edge in some trials and not in others | at least 1 | 1 |  | tt | 1 | 1 | met | controller's kit cells extracted |
 | Controller alone, fires for a lone pulse of below | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met | controller's kit cells extracted |
 | Controller alone, fires after a reset in mid-pulse and before the next pulse of below | at most 0 | 0 |  | tt | 0 | 0 | met | controller's kit cells extracted |
-| Controller alone, end of the fire pulse after rst_n falls in mid-pulse | at most 3 | 1.0647 | ns | ss_cold | 0.54299 | 1.0647 | met | controller's kit cells extracted |
-| Controller alone, transfer pulse T_p | at least 14, at most 60 | 14.944 | ns | ff_hot | 14.944 | 42.166 | met | controller's kit cells extracted |
-| Controller alone, shortest fire pulse against T_p | at least 95 | 99.351 | % | tt | 99.351 | 99.984 | met | controller's kit cells extracted |
-| Controller alone, longest fire pulse against T_p | at most 110 | 107.96 | % | ss_cold | 103.94 | 107.96 | met | controller's kit cells extracted |
-| Controller alone, largest change of the back-to-back re-arm time with below held | at most 5 | 1.6753 | % | ss_cold | 1.1336 | 1.6753 | met | controller's kit cells extracted |
-| Controller alone, re-arm time T_r from rest, typical | at least 34 | 67.987 | ns | tt | 67.987 | 67.987 | met | controller's kit cells extracted |
-| Controller alone, re-arm time T_r from rest, ss_cold | at least 82 | 124.34 | ns | ss_cold | 124.34 | 124.34 | met | controller's kit cells extracted |
-| Controller alone, re-arm time T_r from rest, ff_hot | at least 23 | 43.846 | ns | ff_hot | 43.846 | 43.846 | met | controller's kit cells extracted |
-| Controller alone, energy a transfer from the rail, typical | at most 3.5 | 3.4101 | pJ | tt | 3.4101 | 3.4101 | met | controller's kit cells extracted |
+| Controller alone, end of the fire pulse after rst_n falls in mid-pulse | at most 3 | 1.0607 | ns | ss_cold | 0.53936 | 1.0607 | met | controller's kit cells extracted |
+| Controller alone, transfer pulse T_p | at least 14, at most 60 | 14.923 | ns | ff_hot | 14.923 | 42.144 | met | controller's kit cells extracted |
+| Controller alone, shortest fire pulse against T_p | at least 95 | 99.117 | % | ff_hot | 99.117 | 99.597 | met | controller's kit cells extracted |
+| Controller alone, longest fire pulse against T_p | at most 110 | 108.32 | % | ss_cold | 103.98 | 108.32 | met | controller's kit cells extracted |
+| Controller alone, largest change of the back-to-back re-arm time with below held | at most 5 | 1.7467 | % | ss_cold | 1.2438 | 1.7467 | met | controller's kit cells extracted |
+| Controller alone, re-arm time T_r from rest, typical | at least 34 | 68.091 | ns | tt | 68.091 | 68.091 | met | controller's kit cells extracted |
+| Controller alone, re-arm time T_r from rest, ss_cold | at least 82 | 124.62 | ns | ss_cold | 124.62 | 124.62 | met | controller's kit cells extracted |
+| Controller alone, re-arm time T_r from rest, ff_hot | at least 23 | 43.814 | ns | ff_hot | 43.814 | 43.814 | met | controller's kit cells extracted |
+| Controller alone, energy a transfer from the rail, typical | at most 3.5 | 3.4099 | pJ | tt | 3.4099 | 3.4099 | met | controller's kit cells extracted |
 | Fire threshold at the rail, mean of the mismatch run | at least 1.646, at most 1.654 | 1.651 | V | tt, mean of 30 samples | 1.651 | 1.651 | met on the schematic | schematic |
 | Fire threshold at the rail, sigma of the mismatch run | at most 0.0145 | 0.0066841 | V | tt, sigma of 30 samples | 0.0066841 | 0.0066841 | met on the schematic | schematic |
 | Fire threshold at the rail, every sample of the mismatch run | at least 1.61, at most 1.69 | 1.6361 | V | tt sample 5 | 1.6361 | 1.6632 | met on the schematic | schematic |

@@ -15,22 +15,28 @@ The check passes when every fire count is equal, every voltage agrees within 1 m
 
 ## Result
 
-`make stepcheck STEPCHECK_OUT=/tmp/mv/stepcheck` on the design of the CI run ended in STEPCHECK PASS. The run folders are regulation_default, regulation_halved, loadstep_default and loadstep_halved.
+`make stepcheck STEPCHECK_OUT=/tmp/mv/stepcheck2` on commit 4c558cd, the design of the README's CI run, ended in STEPCHECK FAIL. Every count agreed in both benches, and every figure but one agreed. The load-step bench's rail mean over the steps moved by 2.4 mV.
 
 | Bench | Figure | Default | Halved | Verdict |
 |---|---|---|---|---|
 | regulation | fires of A and B | 7, 6 | 7, 6 | equal |
 | regulation | fires per crossing, crossings, rescue turn-ons | 1, 7, 0 | 1, 7, 0 | equal |
-| regulation | rail mean (V) | 1.657020 | 1.657016 | within |
-| regulation | efficiency (%) | 58.860 | 58.887 | within |
-| regulation | mean time a transfer (us) | 0.46664 | 0.46691 | within |
+| regulation | rail mean (V) | 1.657031 | 1.657016 | within |
+| regulation | efficiency (%) | 58.805 | 58.887 | within |
+| regulation | mean time a transfer (us) | 0.46627 | 0.46691 | within |
 | loadstep | fires of A and B | 16, 16 | 16, 16 | equal |
 | loadstep | load steps, rescue turn-ons after the first | 3, 0 | 3, 0 | equal |
-| loadstep | lowest rail (V) | 1.641629 | 1.641607 | within |
-| loadstep | rail mean over the steps (V) | 1.66373 | 1.66373 | within |
+| loadstep | lowest rail (V) | 1.641638 | 1.641606 | within |
+| loadstep | rail mean over the steps (V) | 1.66137 | 1.66375 | differs |
 | loadstep | recovery (us) | 0 | 0 | within |
 
-The runs took 80 and 121 CPU s (regulation) and 168 and 263 CPU s (loadstep), default and halved. The logic is exact in both benches, since every count agrees, and every figure agrees.
+The runs took 93 and 131 CPU s (regulation) and 204 and 344 CPU s (loadstep), default and halved.
+
+The two load-step runs part at the first step to 200 uA. Network B fires at 5.304 us in both, and the rail is back above the fire threshold 13 ns later. The fire comparator then sees only a few mV of overdrive, and its output falls slowly. In the halved run it fell before the controller re-armed, 68 ns after the fire, and network A fired 238 ns later. In the default run it was still high at the re-arm (run ls_dbg, a copy of the default run with `below` and the latches written out), so A fired back to back at 5.373 us and `below` fell 0.9 ns later. The rail's peaks after B's transfer differ by 0.25 mV between the two runs (1.66033 and 1.66058 V). Both are transfers that the controller must make, since at 200 uA back-to-back transfers are the intended mode, and every fire followed `below` in ls_dbg. From there the two runs follow different but equally valid sequences until the next light-load interval, and their means over the steps differ. The lowest rail, which the rows judge, agrees within 0.03 mV. We keep the check's tolerance and record the miss.
+
+On the design before the ring clear, `make stepcheck STEPCHECK_OUT=/tmp/mv/stepcheck` ended in STEPCHECK PASS with the same counts, a rail mean over the steps of 1.66373 V in both runs and the other figures as above within 0.06 %. Those runs took 80 and 121 CPU s (regulation) and 168 and 263 CPU s (loadstep).
+
+The no-load bench is not part of `make stepcheck`. Its step control was checked once by hand (run q_half in the section on long steps below).
 
 An earlier version of the check compared the controller bench in place of the load steps, on the first cut of the latch-pair controller (re-arm at the fourth counting edge). There every count agreed too, but T_p moved by 0.70 % and the back-to-back T_r by 0.46 % (runs ctrl_default and ctrl_halved, 104 and 166 CPU s). The next section gives the reason.
 
