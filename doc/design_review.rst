@@ -184,7 +184,7 @@ seen in a run of the landed design.
      - A reset of 2 to 8 stage delays during a transfer, released with `below` high, left the edges of
        the cut transfer in the ring, and the new transfer's edge joined them. The logic bench listed
        44 misses (pulses of 10 to 51 stage delays), and at transistor level (tt) a reset of 2.2 ns gave
-       a 5.8 ns fire pulse against 23.2 ns. mv_start gives such a reset on a brief dip of vin_ok.
+       a 5.8 ns fire pulse against 23.2 ns. mv_start gives such a reset on a short dip of vin_ok.
      - major
      - A reset drives the B1 inputs of the six stages that drive the ring's even nodes through an
        inv_1, so the ring is at rest two stages after rst_n falls and its release moves no node.

@@ -14,7 +14,7 @@ A reset clears `phase` and `done`, so `run` falls and holds the ring's first sta
 
 A reset now drives the B1 input of the six ring stages that drive the even nodes, through an inv_1 on `rst_n` (rtl/mv_ctrl.sv, `clear`). Those nodes go low, the odd nodes follow high, and the ring holds its rest pattern two stages after `rst_n` falls, whatever edges it held. The release changes no node of the ring. The B1 inputs were tied low before, so the stages and their delays are unchanged. A reset shorter than two stage delays is not covered.
 
-mv_start can give a short reset. Its start latch is cleared while vin_ok is low and sets again as soon as vin_ok returns with the rail above V_R, so a brief dip of VIN gives a reset about as long as the dip of vin_ok. That case has not been simulated on the whole circuit.
+mv_start can give a short reset. Its start latch is cleared while vin_ok is low and sets again as soon as vin_ok returns with the rail above V_R, so a short dip of VIN gives a reset about as long as the dip of vin_ok. That case has not been simulated on the whole circuit.
 
 ## Runs
 
