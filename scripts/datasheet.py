@@ -176,10 +176,7 @@ def main(argv=None):
     try:
         made = plots(args.run, out, args.name)
         (out / "datasheet.md").write_text(document(args.run, args.name, made))
-    except (DatasheetError, measure.MeasureError, model.ModelError, OSError, KeyError) as error:
-        print(f"datasheet: {error}", file=sys.stderr)
-        return 1
-    except SystemExit as error:
+    except (DatasheetError, measure.MeasureError, model.ModelError, OSError, KeyError, SystemExit) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     print(f"wrote {out / 'datasheet.md'}")
