@@ -130,8 +130,9 @@ def patch_sdf(sdf, arcs):
     if unused:
         raise BenchError(f"reported arcs that match no zero IOPATH: {', '.join(unused)}")
     text = "\n".join(lines) + "\n"
-    if zero_iopaths(text):
-        raise BenchError(f"zero delays left in the SDF: {zero_iopaths(text)}")
+    left = zero_iopaths(text)
+    if left:
+        raise BenchError(f"zero delays left in the SDF: {left}")
     return text
 
 
