@@ -140,7 +140,7 @@ Each simulation run is one ngspice thread. The seconds below are the wall time o
 | start, bias, rescue, with the planted rescue fault | 15 | 31 (start, ff_hot) | 2.1 |
 | network, in both configurations | 6 | 23 (ff_hot) | 1.8 |
 
-The 177 runs took 180.8 minutes in all. The commands outside ngspice took 3 s each for the logic bench and the reset test and 71 s for the flow (76.1 CPU s as flow/run.sh prints, on at most 2 threads). The whole `.ci/run` in a fresh clone (`git clone`, then `HOME=$(mktemp -d) bash .ci/run`) took 1517 s of wall time on 8 cores and 178.4 CPU-minutes, as the script prints, against a budget of 180.
+The 177 runs took 180.8 minutes in all. The commands outside ngspice took 3 s each for the logic bench and the reset test and 71 s for the flow (76.1 CPU s as flow/run.sh prints, on at most 2 threads). The whole `.ci/run` in a fresh clone (`git clone`, then `HOME=$(mktemp -d) bash .ci/run`) took 1517 s of wall time on 8 cores and 178.4 CPU-minutes, as the script prints, against a budget of 180. A last clean-clone run at a15e773, after changes that leave every figure the same, gave the same table and SIGNOFF PASS on both configurations in 1473 s of wall time and 176.5 CPU-minutes.
 
 That is close to the budget, and the cause is the machine rather than the benches. The clean-clone run at 3dbd222, before the ring clear of the controller, the no-load bench's shorter step and the Icarus and flow commands, took 114.0 CPU-minutes, and the one at f1a21c7, which differs from this one only in the no-load bench's step, took 139.5. The load-step run at ss_cold took 296, 341 and 474 s in those three runs, and 310 CPU s when it was run alone on this machine after the last one. Runs that share the 8 cores slow each other down, by an amount that changed from one CI run to the next. Run alone, the longest runs stay under 6 minutes of CPU (the load step at ss_cold 310 s, the no-load bench 257 s). On 2 cores the whole run needs about 90 minutes at this run's CPU time.
 
