@@ -14,7 +14,7 @@ PYTHON_EXE ?= python3
 
 STEPCHECK_OUT ?= build/stepcheck
 
-.PHONY: run sim names rtl smoke logic logic-bench logic-reset stepcheck layout layout-png flow flow-png test pytest signoff crossings model-records clean
+.PHONY: run sim names rtl smoke logic logic-bench logic-reset stepcheck layout layout-png flow flow-png test pytest signoff crossings model-records comparator-idle network-nomim clean
 
 # MAIN JOB
 run: BENCH = regulation
@@ -107,6 +107,20 @@ model-records: rtl layout
 	signoff sim $(CONFIG) model --corner tt --at temp=-40,85 -j $(JOBS) --out build/model_records/temperatures
 	python3 scripts/model_records.py --runs build/model_records/corners build/model_records/temperatures \
 	  --out build/model_records.md --plot build/model_efficiency.png $(if $(TRANSISTORS),--transistors $(TRANSISTORS))
+
+# The fire comparator's idle current in the whole circuit at rest, to set beside the comparator bench's
+# iq_devices_ua. The deck is not a CI bench, so it runs from a configuration written here.
+comparator-idle: rtl layout
+	mkdir -p build/records
+	printf 'include = "signoff/maevolt.toml"\n\n[[bench]]\nname = "idle"\ndeck = "benches/idle.sp"\n' > build/records/idle.toml
+	signoff sim build/records/idle.toml idle comparator --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/records/idle
+
+# The network bench on the extracted network less the metal4 coupling that Magic's sky130A rules add over
+# each MIM unit, beside the kit's own MIM device (layout note).
+network-nomim: layout
+	signoff extract signoff/mv_network.toml mv_network
+	python3 scripts/network_nomim.py build/extracted/mv_network.spice build/records/nomim
+	signoff sim build/records/nomim/nomim.toml network --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/records/nomim/runs
 
 clean:
 	rm -rf build/ctrl build/flow build/layout build/logic build/signoff build/smoke build/stepcheck build/crossings build/crossings.md
