@@ -14,7 +14,7 @@ PYTHON_EXE ?= python3
 
 STEPCHECK_OUT ?= build/stepcheck
 
-.PHONY: run sim names rtl smoke logic logic-bench logic-reset stepcheck layout layout-png flow flow-png test pytest signoff crossings model-records comparator-idle network-nomim clean
+.PHONY: run sim names rtl smoke logic logic-bench logic-reset stepcheck layout layout-png flow flow-png test pytest signoff crossings model-records comparator-idle network-nomim brownout-full clean
 
 # MAIN JOB
 run: BENCH = regulation
@@ -121,6 +121,13 @@ network-nomim: layout
 	signoff extract signoff/mv_network.toml mv_network
 	python3 scripts/network_nomim.py build/extracted/mv_network.spice build/records/nomim
 	signoff sim build/records/nomim/nomim.toml network --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/records/nomim/runs
+
+# The whole brown-out, with the fall that the CI bench leaves out because the starved converter fires
+# back to back through it (about 7 CPU-minutes at tt).
+brownout-full: rtl layout
+	mkdir -p build/records
+	printf 'include = "signoff/maevolt.toml"\n\n[[bench]]\nname = "brownout_full"\ndeck = "benches/brownout_full.sp"\npost = "python3 -m maevolt.post brownout"\n' > build/records/brownout_full.toml
+	signoff sim build/records/brownout_full.toml brownout_full --corner tt,ss_cold -j $(JOBS) --out build/records/brownout_full
 
 clean:
 	rm -rf build/ctrl build/flow build/layout build/logic build/signoff build/smoke build/stepcheck build/crossings build/crossings.md

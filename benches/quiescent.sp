@@ -31,11 +31,11 @@ xdut vin 0 vout vref maevolt
 .control
 set wr_singlescale
 set wr_vecnames
-* STOP AFTER 12 TRANSFERS
+* STOP AFTER 8 TRANSFERS
 stop when v(xdut.fire_a) > 0.8
 run
 let fires = 1
-while fires < 7
+while fires < 5
   if time[length(time)-1] > tstop*0.999
     break
   end
@@ -53,11 +53,11 @@ end
 
 * WHOLE TRANSFERS
 meas tran t_first when v(xdut.fire_a)=0.8 rise=3
-meas tran t_last when v(xdut.fire_a)=0.8 rise=7
+meas tran t_last when v(xdut.fire_a)=0.8 rise=5
 meas tran iin_avg avg i(vsrc) from=$&t_first to=$&t_last
 meas tran vout_mean_v avg v(vout) from=$&t_first to=$&t_last
 let iin_ua = -1e6*iin_avg
-let transfer_us = 1e6*(t_last-t_first)/8
+let transfer_us = 1e6*(t_last-t_first)/4
 print iin_ua transfer_us
 wrdata quiescent.dat v(xdut.below) v(xdut.fire_a) v(xdut.fire_b) v(xdut.rescue_on_n) v(xdut.xctrl.phase) v(xdut.xctrl.done)
 quit

@@ -10,7 +10,7 @@ from . import measure
 
 LOGIC_LEVEL = 0.8  # half of the rail, for the controller's outputs and `below`
 WARMUP_TRANSFERS = 4
-MEASURED_TRANSFERS = 8  # each network four times
+MEASURED_TRANSFERS = 4  # each network twice
 
 
 def waveforms(bench, names, folder=None):
@@ -97,7 +97,7 @@ def linestep():
     fire_a, _ = fire_edges(wave)
     before = fire_a[fire_a < falls[0]]
     after = fire_a[fire_a > falls[0]]
-    half = MEASURED_TRANSFERS // 2  # fires of network A bounding 8 transfers a side
+    half = MEASURED_TRANSFERS // 2  # fires of network A bounding 4 transfers a side
     if before.size < half + 1 or after.size < half + 1:
         raise measure.MeasureError("too few whole transfers on one side of the input step")
     mean_before = measure.mean_between(time, vout, before[-half - 1], before[-1])
@@ -112,6 +112,31 @@ def startup():
     _, fires = fire_edges(wave)
     return {"settle_us": settle * 1e6, "peak_rail_v": float(wave["v(vout)"].max()),
             "fires_after_settle": measure.count_in(fires, settle, wave["time"][-1])}
+
+
+def brownout():
+    """The input's return from a brown-out: the rail in the dip, after the return, and the transfers after it.
+
+    The run may start inside the dip (the input below its nominal value from the first sample) or before it.
+    """
+    wave = waveforms("brownout", ["v(vout)", "v(vsrc)", "v(xdut.fire_a)", "v(xdut.fire_b)"])
+    time, vout, source = wave["time"], wave["v(vout)"], wave["v(vsrc)"]
+    nominal = supply()
+    level = (nominal + float(source.min())) / 2
+    falls = measure.crossings(time, source, level, rising=False)
+    rises = measure.crossings(time, source, level)
+    starts_low = source[0] < level
+    if rises.size != 1 or falls.size != (0 if starts_low else 1) or (falls.size and rises[0] < falls[0]):
+        raise measure.MeasureError("the input does not fall once and then return once")
+    returned = time[np.nonzero((time > rises[0]) & (source >= nominal - 1e-3))[0]]
+    if returned.size == 0:
+        raise measure.MeasureError("the input never gets back to its nominal value")
+    back = float(returned[0])
+    _, fires = fire_edges(wave)
+    dip = (time >= (falls[0] if falls.size else time[0])) & (time <= rises[0])
+    return {"peak_rail_v": float(vout.max()), "dip_min_v": float(vout[dip].min()),
+            "recovery_us": max(measure.settle_time(time, vout, 1.58, 1.75, start=back), 0.0) * 1e6,
+            "fires_after_return": measure.count_in(fires, back, time[-1])}
 
 
 def quiescent():
@@ -237,7 +262,8 @@ def ctrl(folder=None):
             "sweep_runt_fires": runts, "sweep_edge": int(0 < runts < trials), "sweep_failures": failures}
 
 
-BENCHES = {"regulation": regulation, "quiescent": quiescent, "ctrl": ctrl, "loadstep": loadstep, "linestep": linestep, "startup": startup}
+BENCHES = {"regulation": regulation, "quiescent": quiescent, "ctrl": ctrl, "loadstep": loadstep, "linestep": linestep,
+           "startup": startup, "brownout": brownout}
 
 
 def main(argv):

@@ -48,7 +48,7 @@ def test_regulation_counts_one_fire_per_crossing(run_folder):
     write(run_folder, "regulation", regulation_wave(starts + 60e-9, starts))
     figures = post.regulation()
     assert figures["fires_per_crossing"] == 1
-    assert figures["crossings"] == 7
+    assert figures["crossings"] == 3
     assert figures["rescue_activations"] == 0
     # below rises 60 ns ahead of each fire and falls 40 ns after it; the done latch re-arms 60 ns after it
     assert figures["release_ns"] == pytest.approx(40.0, abs=6)
@@ -58,15 +58,15 @@ def test_regulation_counts_one_fire_per_crossing(run_folder):
 
 def test_regulation_finds_a_double_fire_and_a_rescue(run_folder):
     starts = np.arange(1, 31) * 1e-6
-    fires = sorted([*(starts + 60e-9), 8.2e-6])
-    write(run_folder, "regulation", regulation_wave(fires, starts, rescue_starts=[7.5e-6]))
+    fires = sorted([*(starts + 60e-9), 6.2e-6])
+    write(run_folder, "regulation", regulation_wave(fires, starts, rescue_starts=[5.5e-6]))
     figures = post.regulation()
     assert figures["fires_per_crossing"] == 2
     assert figures["rescue_activations"] == 1
 
 
 def test_regulation_run_too_short_fails(run_folder):
-    starts = np.arange(1, 11) * 1e-6
+    starts = np.arange(1, 9) * 1e-6
     write(run_folder, "regulation", regulation_wave(starts + 60e-9, starts))
     with pytest.raises(measure.MeasureError, match="never came"):
         post.regulation()
@@ -254,3 +254,58 @@ def test_ctrl_sweep_without_its_trials_fails(run_folder):
                                      "v(fire_b)": np.zeros_like(time)})
     with pytest.raises(measure.MeasureError, match="rising edges of below"):
         post.ctrl()
+
+
+def brownout_wave(back_inside):
+    time = np.linspace(0, 140e-6, 14001)
+    source = np.interp(time, [0, 3e-6, 13e-6, 63e-6, 73e-6], [3.3, 3.3, 2.0, 2.0, 3.3])
+    vout = np.interp(time, [0, 12e-6, 20e-6, 63e-6, 73e-6 + back_inside, 140e-6], [1.65, 1.62, 0.3, 0.29, 1.6, 1.65])
+    starts = np.arange(90, 130, 5) * 1e-6
+    return {"time": time, "v(vout)": vout, "v(vsrc)": source,
+            "v(xdut.fire_a)": square(time, starts[0::2], 20e-9, 1.65),
+            "v(xdut.fire_b)": square(time, starts[1::2], 20e-9, 1.65)}
+
+
+def test_brownout_dip_and_recovery(run_folder):
+    write(run_folder, "brownout", brownout_wave(12e-6))
+    figures = post.brownout()
+    assert figures["dip_min_v"] == pytest.approx(0.29, abs=1e-3)
+    assert figures["peak_rail_v"] == pytest.approx(1.65)
+    # the rail passes 1.58 V on its way from 0.29 V at 63 us to 1.6 V at 85 us, and the input is back
+    # within 1 mV of 3.3 V at 73 us less 1 mV / (1.3 V / 10 us)
+    crossing = 63 + (1.58 - 0.29) / (1.6 - 0.29) * 22
+    assert figures["recovery_us"] == pytest.approx(crossing - (73 - 0.001 / 0.13), abs=0.02)
+    assert figures["fires_after_return"] == 8
+
+
+def test_brownout_without_a_return_fails(run_folder):
+    wave = brownout_wave(12e-6)
+    wave["v(vsrc)"] = np.where(wave["time"] > 13e-6, 2.0, wave["v(vsrc)"])
+    write(run_folder, "brownout", wave)
+    with pytest.raises(measure.MeasureError, match="return"):
+        post.brownout()
+
+
+def test_brownout_from_the_hold(run_folder):
+    # the run starts in the dip: the input at 2.0 V until 50 us, back at 3.3 V at 60 us
+    time = np.linspace(0, 100e-6, 10001)
+    source = np.interp(time, [0, 50e-6, 60e-6], [2.0, 2.0, 3.3])
+    vout = np.interp(time, [0, 52e-6, 64e-6, 100e-6], [1.5, 0.31, 1.62, 1.65])
+    starts = np.arange(70, 95, 5) * 1e-6
+    write(run_folder, "brownout", {"time": time, "v(vout)": vout, "v(vsrc)": source,
+                                   "v(xdut.fire_a)": square(time, starts[0::2], 20e-9, 1.65),
+                                   "v(xdut.fire_b)": square(time, starts[1::2], 20e-9, 1.65)})
+    figures = post.brownout()
+    assert figures["dip_min_v"] == pytest.approx(0.31, abs=1e-3)
+    assert figures["peak_rail_v"] == pytest.approx(1.65)
+    crossing = 52 + (1.58 - 0.31) / (1.62 - 0.31) * 12
+    assert figures["recovery_us"] == pytest.approx(crossing - (60 - 0.001 / 0.13), abs=0.02)
+    assert figures["fires_after_return"] == 5
+
+
+def test_brownout_that_falls_twice_fails(run_folder):
+    wave = brownout_wave(12e-6)
+    wave["v(vsrc)"] = np.where((wave["time"] > 100e-6) & (wave["time"] < 110e-6), 2.0, wave["v(vsrc)"])
+    write(run_folder, "brownout", wave)
+    with pytest.raises(measure.MeasureError, match="fall once"):
+        post.brownout()

@@ -1,0 +1,79 @@
+Maevolt brown-out: return from 2.0 V after the hold at 100 uA
+
+.param iload=100u
+.param vlow=2.0
+.param vhold=1.50
+.param thold=50u
+.param trise=10u
+.param tback={thold+trise}
+.param tstop={tback+60u}
+
+.include ../cells/maevolt.spice
+.include ../build/ctrl/mv_ctrl.spice
+
+* SOURCES
+* The run starts where the input has reached 2.0 V, with the converter stopped by vin_ok. The fall
+* before it keeps the converter firing back to back and is left to brownout_full.sp, where the rail
+* stands at vhold when the input reaches 2.0 V at tt.
+Vsrc vsrc 0 pwl(0 {vlow} {thold} {vlow} {tback} {vdd})
+Rsrc vsrc vin 1
+Vmark mark 0 pwl(0 0 {tback} 0 {tback+1n} 1)
+Vrefs vrefs 0 1.2
+Rref vrefs vref 10k
+xdut vin 0 vout vref maevolt
+
+* LOAD
+* Resistive, so the rail rests at 0 V in the dip rather than being pulled below it.
+Rload vout 0 {1.65/iload}
+
+* STATE AT THE START OF THE HOLD
+* The flying capacitors rest in series across the rail, and the start latch is clear.
+.ic v(vout)={vhold}
++ v(xdut.xneta.t1)={vhold} v(xdut.xneta.b1)={vhold/2} v(xdut.xneta.t2)={vhold/2} v(xdut.xneta.b2)=0
++ v(xdut.xnetb.t1)={vhold} v(xdut.xnetb.b1)={vhold/2} v(xdut.xnetb.t2)={vhold/2} v(xdut.xnetb.b2)=0
++ v(xdut.xstart.latch_q)=0 v(xdut.xstart.latch_qb)={vlow}
+
+.save v(vout) v(vsrc) v(mark) v(xdut.fire_a) v(xdut.fire_b) v(xdut.rst_n)
+.option klu method=gear
+.csparam tstop={tstop}
+.tran 1n {tstop} 0 10n
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* STOP AFTER 8 TRANSFERS
+* From the input's return and the reset release, whichever is later, the run ends once 8 more transfers
+* have shown the rail regulating. The stop time of .tran only bounds a circuit that never fires again.
+stop when v(mark) > 0.5
+run
+delete all
+if v(xdut.rst_n)[length(time)-1] < 0.8
+  stop when v(xdut.rst_n) > 0.8
+  resume
+  delete all
+end
+stop when v(xdut.fire_a) > 0.8
+if time[length(time)-1] < tstop*0.999
+  resume
+end
+let fires = 1
+while fires < 5
+  if time[length(time)-1] > tstop*0.999
+    break
+  end
+  delete all
+  stop when v(xdut.fire_a) < 0.8
+  resume
+  if time[length(time)-1] > tstop*0.999
+    break
+  end
+  delete all
+  stop when v(xdut.fire_a) > 0.8
+  resume
+  let fires = fires + 1
+end
+wrdata brownout.dat v(vout) v(vsrc) v(xdut.fire_a) v(xdut.fire_b)
+quit
+.endc
+.end
