@@ -15,7 +15,8 @@ module mv_ctrl #(
   logic go;
   logic last;
   logic early;
-  logic [2:0] count;
+  logic [1:0] count;
+  logic late;                       // second counting edge seen
   logic [RING_STAGES:1] ring;
   logic pulse_a;
   logic pulse_b;
@@ -64,21 +65,28 @@ module mv_ctrl #(
   end
 
   // LAP COUNTER
-  // A Johnson count, so every step changes one bit and the decodes cannot glitch.
-  // The two states outside the count decode as last or lead to it within a lap.
+  // A 2-bit Johnson count, so every step changes one bit and the decodes cannot glitch. Only its two
+  // flops see every lap, and the late latch tells the fifth counting edge from the first.
   always_ff @(posedge ring[COUNT_TAP] or negedge run) begin
     if (!run) count <= '0;
-    else      count <= {count[1:0], ~count[2]};
+    else      count <= {count[0], ~count[1]};
   end
 
-  assign early = ~(count[1] | count[2]);   // until the second counting edge: T_p
-  assign last = count[2] & ~count[1];      // from the fifth counting edge: T_r
+  // Instantiated, because synthesis folds the clear of a latch with a constant input into its gate.
+  // late rises a latch delay after count[1], while ~count[1] in the decode of last falls after one
+  // inverter, so last stays low at the second counting edge.
+  sky130_fd_sc_hd__dlrtp_1 u_late (.D(high), .GATE(count[1]), .RESET_B(run), .Q(late));
+
+  assign early = ~(count[1] | late);            // until the second counting edge: T_p
+  assign last = late & count[0] & ~count[1];    // from the fifth counting edge: T_r
 
   // FIRE PULSES
   assign pulse_a = phase & ~done & early;
   assign pulse_b = ~phase & done & early;
 
-  sky130_fd_sc_hd__buf_2 u_fire_a (.A(pulse_a), .X(fire_a));
-  sky130_fd_sc_hd__buf_2 u_fire_b (.A(pulse_b), .X(fire_b));
+  // The outputs also take rst_n, so a fire already on its way from go when a reset falls is cut at
+  // the output instead of after the phase latch and the decode.
+  sky130_fd_sc_hd__and2_2 u_fire_a (.A(pulse_a), .B(rst_n), .X(fire_a));
+  sky130_fd_sc_hd__and2_2 u_fire_b (.A(pulse_b), .B(rst_n), .X(fire_b));
 
 endmodule

@@ -35,7 +35,7 @@ module mv_ctrl_reset;
       fires[c] = 0;
       if ($value$plusargs("sdf=%s", sdf)) $sdf_annotate(sdf, dut);
       // Icarus reads $isunknown of a concatenation as 1, so the XOR reduction tests for x and z.
-      #0.001 start_known[c] = (^{dut.phase, dut.done, dut.count_0, dut.count_1, dut.count_2}) !== 1'bx;
+      #0.001 start_known[c] = (^{dut.phase, dut.done, dut.count_0, dut.count_1, dut.late}) !== 1'bx;
     end
 
     always @(posedge fire_a[c] or posedge fire_b[c]) fires[c]++;

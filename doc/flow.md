@@ -20,7 +20,7 @@ The ring is the only time base, so every clock is derived from it, and the SDC (
 | rearm | done latch gate (last & run) | generated from lap, edges 2 3 4 | the re-arm edge is the counting edge traced through the counter and the decode |
 | go | phase latch gate (go) | a clock of its own with the lap as period | go opens on `below`, which has no relation to the ring |
 
-- The lap is the arrival of each edge round twelve stages plus the fastest of the other stages for the cut one, all with the early derate. It came to 13.70 ns at slow and 3.88 ns at fast. The counter's tap, ring[3], is five stages after the clock source, so the counter counts on the falling edge of lap plus those stages, which the propagated clock carries.
+- The lap is the arrival of each edge round twelve stages plus the fastest of the other stages for the cut one, all with the early derate. It came to 13.17 ns at slow and 3.73 ns at fast. The counter's tap, ring[3], is five stages after the clock source, so the counter counts on the falling edge of lap plus those stages, which the propagated clock carries.
 - The timer breaks every loop at an arc it chooses itself, whatever the SDC disables. The SDC names the four arcs it picks on this netlist (g_ring[10] A1 to Y, u_start A2 to Y, the XNOR's phase input, the re-arm gate's ~run input), and flow/sta.tcl fails if the timer cuts any other arc. Each is a loop the controller closes on purpose.
 - Counter: setup to the next counting edge and hold on the same edge. Recovery and removal of its clear (`run`, launched from the done latch at the re-arm) against the counting edges.
 - Ring hazard: at a re-arm `run` must fall while ring[13] is low, after its fall three stages before the counting edge and before its rise ten stages after it. A data check at u_start (A2 against A1), with the setup side moved to the rise after the counting edge and the hold side kept on the fall before it, since the timer makes data checks zero-cycle.
@@ -32,19 +32,20 @@ The ring is the only time base, so every clock is derived from it, and the SDC (
 
 ## Results
 
-From `bash flow/run.sh` on the design with the ring clear, run alone on this machine:
+From `bash flow/run.sh` on the design with the 2-bit count, the `late` latch and the outputs gated by rst_n, while other jobs shared the machine:
 
 | Figure | slow | fast |
 |---|---|---|
-| lap (ns) | 13.70 | 3.88 |
-| worst setup-type slack (ns) | 1.118 | 0.223 |
-| worst hold-type slack (ns) | 0.888 | 0.247 |
-| printed slack (ns) | 0.888 | 0.223 |
+| lap (ns) | 13.17 | 3.73 |
+| worst setup-type slack (ns) | 0.623 | 0.092 |
+| worst hold-type slack (ns) | 0.923 | 0.268 |
+| printed slack (ns) | 0.623 | 0.092 |
 
 - The worst hold at both corners is count[0] to count[1] on one counting edge.
-- The worst setup at both corners is the ring hazard, `run` falling 0.223 ns before ring[13] rises at fast and 1.118 ns at slow. The transistor-level runs give 1.8 to 5.9 ns at 1.58 to 1.75 V, so the kit's 1.95 V fast Liberty is the tight case.
+- The worst setup at both corners is the ring hazard, `run` falling 0.092 ns before ring[13] rises at fast and 0.623 ns at slow. The timer traces it from the tap through count[1] and the `late` latch, a path that cannot re-arm, because count[1] is high when `late` rises and the decode of `last` needs it low. The path that re-arms starts at count[0] and skips the latch (0.24 ns at fast, 0.86 ns at slow). The transistor-level runs give 1.8 to 5.9 ns at 1.58 to 1.75 V, so the kit's 1.95 V fast Liberty is the tight case.
+- `late` is a latch gated by count[1], which is no clock, so its gate is traced as data from the counting edge.
 - violations = 0: no routing DRC and no antenna violation after detailed routing.
-- The whole script, the controller's synthesis included, took 72.5 CPU s (`flow CPU time` in its output), on at most 2 threads.
+- The whole script, the controller's synthesis included, took 99.1 CPU s (`flow CPU time` in its output), on at most 2 threads.
 
 ## Not checked
 

@@ -8,7 +8,7 @@ The kit's Verilog models carry specify blocks, but every path in them is 0:0:0, 
 
 Some points need care:
 
-- STA breaks every combinational loop at one arc, and `write_sdf` gives that arc a delay of zero. Six arcs are hit here: B to Y of the XNOR (both arc sets), B to Y of the NAND2B, A to Y of the NOR2 in the re-arm path, RESET_B to Q of one counter flop, A1 to Y of ring stage 10 and A2 to Y of the ring's first stage. scripts/logic_sim.py asks `report_dcalc -max` for each of them and fills them in, and it fails if any zero delay is left.
+- STA breaks every combinational loop at one arc, and `write_sdf` gives that arc a delay of zero. Seven arcs are hit here: B to Y of the XNOR (both arc sets), A_N to Y and B to Y of the NAND3B that decodes `last`, A to Y of the NOR2 in the re-arm path, RESET_B to Q of one counter flop, A1 to Y of ring stage 10 and A2 to Y of the ring's first stage. scripts/logic_sim.py asks `report_dcalc -max` for each of them and fills them in, and it fails if any zero delay is left.
 - The reset arcs of the latches and flops are left out of timing unless `sta_preset_clear_arcs_enabled` is set, and they would also come out as zero.
 - Each min::max pair is cut to its larger value. The max analysis carries the ring's own slews round the loop, while the min analysis starts from a low slew at the break.
 - The stage after the break still sees a low input slew in STA, so its rising delay is 0.518 ns against 0.544 ns for the other plain stages.
@@ -16,7 +16,7 @@ Some points need care:
 - The SDF has no COND entries, so the two IOPATHs of each XNOR pin may both land on its conditional paths, an error of up to 0.1 ns on one gate.
 - Icarus has no timing checks. A setup, hold or width violation gives no X, and only its effect on the logic is seen.
 
-The Liberty is at 1.80 V and 25 °C while the rail is 1.65 V, so the measured stage delay d is 0.417 ns against about 0.53 ns in the transistor-level controller bench at tt. Every check is made in stage delays, measured from the ring in the same run.
+The Liberty is at 1.80 V and 25 °C while the rail is 1.65 V, so the measured stage delay d is 0.410 ns against about 0.52 ns in the transistor-level controller bench at tt. Every check is made in stage delays, measured from the ring in the same run.
 
 ## Reference model
 
@@ -54,7 +54,7 @@ The testbench (tests/logic/mv_ctrl_bench.sv) uses a fixed seed (7).
 | reset of 2, 4, 6, 8, 12 and 16 d, 5 d into a pulse, `below` held | 6 |
 | random segments with high and low times drawn from 0.01 to 5, 5 to 60, 60 to 200 and 200 to 800 d, one in 16 with a reset of 1 to 100 d | 400 |
 
-In the rising sweep, 34 trials fired at the re-arm edge and 27 at the crossing, so the sweep straddles the edge. In the falling sweep, 25 trials fired a second transfer.
+In the rising sweep, 33 trials fired at the re-arm edge and 28 at the crossing, so the sweep straddles the edge. In the falling sweep, 25 trials fired a second transfer.
 
 ## Results
 
@@ -62,14 +62,14 @@ In the rising sweep, 34 trials fired at the re-arm edge and 27 at the crossing, 
 
 | Figure | Value |
 |---|---|
-| stage delay d | 0.4171 ns (26 d = 10.84 ns) |
-| T_p from rest | 43.30 to 45.61 d |
-| T_p back to back | 45.55 to 45.61 d |
-| T_r, first interval with `below` held | 127.68 to 130.07 d |
+| stage delay d | 0.4098 ns (26 d = 10.65 ns) |
+| T_p from rest | 43.29 to 46.17 d |
+| T_p back to back | 46.09 to 46.17 d |
+| T_r, first interval with `below` held | 127.13 to 130.07 d |
 | T_r, later intervals with `below` held | 129.93 to 130.07 d |
-| fire after a crossing while armed | at most 2.96 d |
-| fire after a reset release with `below` high (34 releases) | at most 2.96 d |
-| end of a fire pulse after `rst_n` falls (28 pulses) | at most 1.35 d |
+| fire after a crossing while armed | at most 3.10 d |
+| fire after a reset release with `below` high (34 releases) | at most 3.10 d |
+| end of a fire pulse after `rst_n` falls (27 pulses) | at most 0.75 d |
 
 A back-to-back interval is a whole number of laps (5 × 26 d), because `run` is low for too short a time at a back-to-back re-arm to stop the ring.
 
@@ -79,9 +79,13 @@ The first run of this bench listed 44 misses, all in transfers after resets of 2
 
 A reset now holds the ring's even nodes low through the B1 inputs of their stages (`clear` in rtl/mv_ctrl.sv), so the ring is at rest two stages after `rst_n` falls. The failure note on the short reset gives the transistor-level runs before and after the change.
 
+### Reset just after a crossing
+
+With the 2-bit count the ring is about 2 % faster in STA, and the directed reset 3 d after a crossing then fell 3 ps before the fire it raced, so the reference model saw network A fire while `rst_n` was low, with a pulse of 1.4 d (two misses). The fire had left `go` 1.2 ns before, through the `phase` latch and the 4-input NOR of the pulse decode. A faster decode (and3b) moved the race to a random reset instead. rst_n now also gates both outputs (and2_2 in place of buf_2), so a fire still on its way when the reset falls is cut at the output, and the bench printed `failures = 0`.
+
 ## Reset test
 
-tests/logic/mv_ctrl_reset.sv simulates five copies of the controller at once, all from an unknown state (the latches and the counter are checked to be x at the start, or the test stops without a count). `rst_n` is low for the first 100 ns. Each fire output is checked from 20 ns on and on every change, in reset and for 1 µs after the release, and each output that is x or z in either interval counts once. A copy whose ring passes 100,000 counting edges also stops the test without a count.
+tests/logic/mv_ctrl_reset.sv simulates five copies of the controller at once, all from an unknown state (the latches, the counter and `late` are checked to be x at the start, or the test stops without a count). `rst_n` is low for the first 100 ns. Each fire output is checked from 20 ns on and on every change, in reset and for 1 µs after the release, and each output that is x or z in either interval counts once. A copy whose ring passes 100,000 counting edges also stops the test without a count.
 
 | Case | `below` in reset | `below` at the release | Fires after the release | Unknown outputs |
 |---|---|---|---|---|
