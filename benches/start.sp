@@ -136,6 +136,14 @@ Crst_c rst_c 0 15f
 * BIAS LATE UNDER A HIGH BIAS_OK
 .meas tran vin_ok_c_rise_v find v(vin_c) when v(vin_ok_c)=1.0 rise=1
 
+* DECISION ON A 20 US RAMP
+* Case C ramps vin linearly from 0 past the level that the slow ramp of case A finds, and vin_ok must
+* follow soon.
+.meas tran t_ok_c when v(vin_ok_c)=1.0 rise=1
+.meas tran vin_ok_lag_us param='(t_ok_c - 20u * vin_ok_rise_v / vdd) * 1e6'
+.meas tran t_hold_c when v(xsc.hold_n)={vdd/2} fall=1
+.meas tran start_delay_us param='(t_hold_c - t_ok_c) * 1e6'
+
 * LATE VREF
 .meas tran t_vref when v(vref_b)=1.1 rise=1
 .meas tran vref_trip_v find v(vref_b) when v(xsb.vref_ok)={vdd/2} rise=1

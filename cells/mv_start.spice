@@ -2,8 +2,10 @@
 
 * BIAS, 25 nA A UNIT
 XMPB ibias ibias vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 $ ten units share 0.25 uA
-XMPT rs ibias vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica tail
-XMPN cmp ibias vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ detector load
+XMPT rs ibias vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica tail, two units
+XMPTB rs ibias vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPN cmp ibias vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ detector load, two units
+XMPNB cmp ibias vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPV vd ibias vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ vref detector load
 XMPD settle ibias vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ settling ramp
 
@@ -20,7 +22,7 @@ XMPH2 rh2 vref rh1 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 a
 XMPH3 rh vref rh2 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPS rx det_n rh rs sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNR rx rx vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, rx slews on 25 nA
-XMNM cmp rx vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 $ trips at half the tail
+XMNM cmp rx vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ trips at a quarter of the tail and slews cmp on three units
 XMPD1 det_ok cmp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long against crowbar on a slow input
 XMND1 det_ok cmp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPD2 det_n det_ok vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -32,18 +34,32 @@ XMPV1 vref_ok vd vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.1218 
 XMNV1 vref_ok vd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * SETTLING DELAY
-* The ramp starts once vref and the bias are valid and runs while vin is still rising to the
-* detector's threshold. Its length covers a vref that rises with vin over a 20 us ramp.
+* The ramp starts once vref and the bias are valid, and it only moves on real bias current, so it
+* also covers a bias_ok that reads high before the bias runs.
 XMPC1 clr vref_ok vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMPC2 clr bias_ok vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNC1 clr vref_ok nc vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNC2 nc bias_ok vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNS settle clr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCS settle vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 m=1 $ 240 fF, 11 us at ff: vref_ok trips at 0.7 V there, 8.4 us before the end of a 20 us ramp
+XCS settle vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=1 $ about 25 fF, 1 to 1.5 us
 XMPS1 settle_n settle vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long against crowbar on the ramp
 XMNS1 settle_n settle vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPS2 settled settle_n vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNS2 settled settle_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* START DELAY
+* The start latch waits on an RC ramp from vin_ok, while the rescue switch already charges the rail.
+* Its length covers a vref that rises with vin over a 20 us ramp, which is still 0.35 V low when the
+* detector passes at ff_hot. An RC spreads far less over the corners than a bias-current ramp, whose
+* length at ss_cold would hold up the start there.
+XRH1 vin h1 vss sky130_fd_pr__res_high_po w=0.35 l=1900 $ four of about 2 MOhm, 0.4 uA only while vin_ok is low
+XRH2 h1 h2 vss sky130_fd_pr__res_high_po w=0.35 l=1900
+XRH3 h2 h3 vss sky130_fd_pr__res_high_po w=0.35 l=1900
+XRH4 h3 hold vss sky130_fd_pr__res_high_po w=0.35 l=1900
+XMNH hold vin_ok_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCH hold vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 m=1 $ about 2 pF, 0.6 RC or 9.4 us to the inverter's threshold
+XMPH4 hold_n hold vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long against crowbar on the ramp
+XMNH4 hold_n hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * VIN_OK
 XMPK1 vin_ok_n det_ok vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -56,10 +72,13 @@ XMPK4 vin_ok vin_ok_n vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.2
 XMNK4 vin_ok vin_ok_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * START LATCH
-* Reset-dominant NOR latch: vin_ok_n clears it, and the set term needs vin_ok high.
+* Reset-dominant NOR latch: vin_ok_n clears it, and the set term needs vin_ok high, the start delay
+* over and the rail above V_R.
 XMPT1 nt vin_ok_n vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPT2 set low_hv nt vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPT3 nt3 hold_n nt vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPT2 set low_hv nt3 vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNT1 set vin_ok_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNT3 set hold_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNT2 set low_hv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPL1 nl1 vin_ok_n vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPL2 latch_q latch_qb nl1 vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -106,10 +125,16 @@ Cw_nc nc vss 1f
 Cw_settle settle vss 2f
 Cw_settle_n settle_n vss 2f
 Cw_settled settled vss 2f
+Cw_hold hold vss 2f
+Cw_h1 h1 vss 1f
+Cw_h2 h2 vss 1f
+Cw_h3 h3 vss 1f
+Cw_hold_n hold_n vss 2f
 Cw_nk1 nk1 vss 1f
 Cw_nk2 nk2 vss 1f
 Cw_vin_ok_n vin_ok_n vss 4f
 Cw_nt nt vss 1f
+Cw_nt3 nt3 vss 1f
 Cw_set set vss 2f
 Cw_nl1 nl1 vss 1f
 Cw_nl2 nl2 vss 1f
