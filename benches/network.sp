@@ -1,7 +1,7 @@
 Maevolt flying-capacitor network, back-to-back transfers into a held rail
 .param tp=20n
 .param period={6*tp}
-.param ntr=10
+.param ntr=6
 .param tstart=20n
 .param cf=20p
 * C_f at the corner, from the kit's MIM parameters and the cell's 20 units of 24.85 um x 19.85 um
@@ -17,6 +17,7 @@ VRAIL rail_source 0 {vrail}
 RRAIL rail_source rail 20
 CRAIL rail 0 2n
 VOUTM vout rail 0
+VLOGICM vlogic rail 0
 VSSM vss 0 0
 
 * FIRE FROM THE RAIL DOMAIN, RUN HIGH
@@ -25,7 +26,10 @@ RFIRE fire_source fire 1k
 VRUN run_source 0 {vdd}
 RRUN run_source run 1k
 
-XDUT vin vout vss fire run mv_network
+* 2/3 MODE
+RTHIRD third vss 1k
+
+XDUT vin vout vlogic vss fire run third mv_network
 
 * PHI2 PRESET
 .ic v(xdut.t1)={vrail} v(xdut.b1)={vrail/2} v(xdut.t2)={vrail/2} v(xdut.b2)=0
@@ -36,13 +40,15 @@ Bvc2 vc2 0 v=v(xdut.t2)-v(xdut.b2)
 Bsum vsum 0 v=v(vc1)+v(vc2)
 Bheadroom headroom 0 v=v(vin)-v(vout)
 Bforward forward 0 v=max(v(xdut.b1),v(xdut.b2))-v(vout)
+Bwell well_forward 0 v=max(v(xdut.b1),v(vout))-v(xdut.w3)
 
 * S1 AND S2 CHARGE, FROM THE FLYING CAPACITORS WHILE S1 AND S2 CONDUCT
 * The drive charge is the input charge less this estimate. The charge of the t nodes' own parasitics
 * is thereby counted as drive, which reads about 5 % high against separate driver supplies.
-Bswitch iswitch 0 v={cf_corner}*(ddt(v(vc1))+ddt(v(vc2)))*u({vdd/2}-v(xdut.g12))
-.save v(vin) v(vout) v(fire) v(xdut.t1) v(xdut.b1) v(xdut.t2) v(xdut.b2) v(xdut.g12) v(xdut.g34)
-+ v(xdut.g5) v(xdut.g67) v(vc1) v(vc2) v(vsum) v(headroom) v(forward) i(VDD) i(VOUTM) i(VSSM)
+Bswitch iswitch 0 v={cf_corner}*(ddt(v(vc1))+ddt(v(vc2)))*u({vdd/2}-v(xdut.g1))
+.save v(vin) v(vout) v(fire) v(xdut.t1) v(xdut.b1) v(xdut.t2) v(xdut.b2) v(xdut.g1) v(xdut.g2) v(xdut.g34)
++ v(xdut.g5) v(xdut.g6) v(xdut.g7) v(vc1) v(vc2) v(vsum) v(headroom) v(forward) v(well_forward) i(VDD) i(VOUTM)
++ i(VSSM)
 + v(iswitch)
 
 .tran 0.05n {tstop}
@@ -76,11 +82,12 @@ Bswitch iswitch 0 v={cf_corner}*(ddt(v(vc1))+ddt(v(vc2)))*u({vdd/2}-v(xdut.g12))
 .meas tran node_max_v param='max(max(t1_max,b1_max),max(t2_max,b2_max))'
 .meas tran node_above_vin_v param='node_max_v-vdd'
 .meas tran forward_max_v max v(forward)
+.meas tran well_forward_v max v(well_forward) from={tfirst} to={tstop}
 
 * CONTROL DELAY, LAST TRANSFER
 .meas tran tctrl trig v(fire) val={vrail/2} rise=1 td={tlast} targ v(xdut.g34) val={vdd/2} fall=1 td={tlast}
 .meas tran t_ctrl_ns param='tctrl*1e9'
-.meas tran tclose12 trig v(fire) val={vrail/2} rise=1 td={tlast} targ v(xdut.g12) val={vdd/2} fall=1 td={tlast}
+.meas tran tclose12 trig v(fire) val={vrail/2} rise=1 td={tlast} targ v(xdut.g1) val={vdd/2} fall=1 td={tlast}
 .meas tran t_close12_ns param='tclose12*1e9'
 
 * PHI1 SETTLING, LAST TRANSFER

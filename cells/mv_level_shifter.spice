@@ -1,7 +1,7 @@
-.subckt mv_level_shifter vin vout vss in out
+.subckt mv_level_shifter vin vlogic vss in out
 
-* COMPLEMENT ON VOUT
-XMPI in_n in vout vout sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* COMPLEMENT ON VLOGIC
+XMPI in_n in vlogic vlogic sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNI in_n in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * CROSS-COUPLED PAIR

@@ -205,6 +205,108 @@ proc logic_row {face rail x_start entries} {
     return $placed
 }
 
+# Pins of a row before it is drawn: the x of every stripe off the rail and of every gate contact.
+proc row_pins {x_start entries} {
+    set x_edge $x_start
+    set result {}
+    foreach entry $entries {
+        lassign $entry name type w l nf nets gate gap
+        if {$gap eq ""} {
+            set gap 0.4
+        }
+        set pitch [expr {$l + 0.29}]
+        set ring_half [expr {($nf * $pitch + 1.34) / 2.0 + 0.145}]
+        set x [grid [expr {$x_edge + $gap + $ring_half}]]
+        set x_edge [expr {$x + $ring_half}]
+        set i 0
+        foreach net $nets {
+            if {$net ne "rail"} {
+                lappend result [list $net [grid [expr {$x + ($i - $nf / 2.0) * $pitch}]]]
+            }
+            incr i
+        }
+        lappend result [list $gate [grid [expr {$x + (0.5 - $nf / 2.0) * $pitch}]]]
+    }
+    return $result
+}
+
+# TRACK ASSIGNMENT
+# Nets share a track where their runs do not overlap. Where a stub from the lower row and a stub
+# from the upper row meet at one x, the lower row's net takes the lower track.
+
+proc assign_tracks {lower_pins upper_pins lanes} {
+    global taps
+    set span [dict create]
+    foreach pin [concat $lower_pins $upper_pins] {
+        lassign $pin net x
+        dict lappend span $net $x
+    }
+    dict for {net xs} $span {
+        if {[dict exists $taps $net]} {
+            lappend xs [dict get $taps $net]
+        }
+        if {$net in $lanes} {
+            lappend xs [lane_x $net]
+        }
+        dict set span $net [list [expr {[tcl::mathfunc::min {*}$xs] - 0.45}] [expr {[tcl::mathfunc::max {*}$xs] + 0.45}]]
+    }
+    foreach row [list $lower_pins $upper_pins] {
+        foreach a $row {
+            foreach b $row {
+                lassign $a net_a xa
+                lassign $b net_b xb
+                if {$net_a ne $net_b && abs($xa - $xb) < 0.38} {
+                    error "pins of $net_a and $net_b too close at $xa"
+                }
+            }
+        }
+    }
+    set below [dict create]
+    dict for {net range} $span {
+        dict set below $net {}
+    }
+    foreach a $lower_pins {
+        lassign $a net_a xa
+        foreach b $upper_pins {
+            lassign $b net_b xb
+            if {$net_a ne $net_b && abs($xa - $xb) < 0.38} {
+                dict lappend below $net_b $net_a
+            }
+        }
+    }
+    set tracks [dict create]
+    set left [dict keys $span]
+    set index 0
+    while {[llength $left]} {
+        set ready {}
+        foreach net $left {
+            set ok 1
+            foreach other [dict get $below $net] {
+                if {![dict exists $tracks $other] || [dict get $tracks $other] >= $index} {
+                    set ok 0
+                }
+            }
+            if {$ok} {
+                lappend ready [list $net {*}[dict get $span $net]]
+            }
+        }
+        if {![llength $ready]} {
+            error "no track order for [join $left {, }]"
+        }
+        set edge -1e9
+        foreach item [lsort -real -index 1 $ready] {
+            lassign $item net x0 x1
+            if {$x0 > $edge} {
+                dict set tracks $net $index
+                set edge $x1
+                set left [lsearch -all -inline -not -exact $left $net]
+            }
+        }
+        incr index
+    }
+    return $tracks
+}
+
 # Rail under a run of devices, from x0 to x1.
 proc rail {y x0 x1} {
     rect metal1 $x0 [expr {$y - 0.35}] $x1 [expr {$y + 0.35}]
@@ -260,14 +362,23 @@ proc channel {tracks bottom top lanes} {
         }
         set x0 [tcl::mathfunc::min {*}$xs]
         set x1 [tcl::mathfunc::max {*}$xs]
+        set edges [list [expr {$x0 - 0.19}] [expr {$x1 + 0.19}]]
         if {$net in $lanes} {
             track $net $y_track $x0
             set x1 [lane_x $net]
+            set edges [list [expr {$x0 - 0.19}] [expr {$x1 + 0.19}]]
         } else {
+            # A track of one pin is widened to the metal3 minimum area.
+            if {$x1 - $x0 < 0.74} {
+                set middle [expr {($x0 + $x1) / 2.0}]
+                set x0 [expr {$middle - 0.37}]
+                set x1 [expr {$middle + 0.37}]
+                set edges [list [expr {min($x0, [lindex $edges 0])}] [expr {max($x1, [lindex $edges 1])}]]
+            }
             rect metal3 $x0 [expr {$y_track - 0.165}] $x1 [expr {$y_track + 0.165}]
         }
-        lappend metal3_shapes [list $net [expr {$x0 - 0.19}] [expr {$y_track - 0.165}] \
-            [expr {$x1 + 0.19}] [expr {$y_track + 0.165}]]
+        lappend metal3_shapes [list $net [lindex $edges 0] [expr {$y_track - 0.165}] \
+            [lindex $edges 1] [expr {$y_track + 0.165}]]
     }
     set pins {}
 }

@@ -1,6 +1,6 @@
 # Drawn flying-capacitor network
 
-One mv_network is drawn in Magic by layout/mv_network.tcl, with the placement and wiring procedures in layout/draw.tcl. Every device comes from the kit's generators (`magic::gencell`): the g5v0d10v5 transistors with their own guard rings and the cap_mim_m3_1 unit. There is no router. Each wire is a rectangle placed by the script, and the script refuses a channel or riser whose nets come too close. `make layout` writes build/layout/mv_network.gds in about 3 s, and no GDS is committed.
+One mv_network is drawn in Magic by layout/mv_network.tcl, with the placement, channel and wiring procedures in layout/draw.tcl. Every device comes from the kit's generators (`magic::gencell`): the g5v0d10v5 transistors with their own guard rings and the cap_mim_m3_1 unit. There is no router. Each wire is a rectangle placed by the script, the script assigns the channel tracks of the logic itself, and it refuses a channel or riser whose nets come too close. `make layout` writes build/layout/mv_network.gds in about 3 s, and no GDS is committed.
 
 ![mv_network layout](mv_network_layout.png)
 
@@ -8,109 +8,104 @@ The picture is generated from the built GDS by scripts/layout_png.py (`make layo
 
 ## Floorplan
 
-The cell is 182.2 um by 176.4 um (32,140 um²).
+The cell is 216.4 um by 205.4 um (44,450 um²).
 
 - C1 and C2 fill the left 138.7 um. Each is 20 units of 24.85 um by 19.85 um in 5 columns and 4 rows at a pitch of 28.0 um by 21.5 um. C2 is placed below C1 as its mirror image about y = 88.2 um.
-- The top plates are metal4. In each column a wide metal4 bridge joins a unit to the next, and the row nearest the middle lands on its spine. The t2 and t1 spines run side by side between the arrays (y = 85.0 to 88.0 um and 88.4 to 91.4 um).
+- The top plates are metal4. In each column a wide metal4 bridge joins a unit to the next, and the row nearest the middle lands on its spine. The t2 and t1 spines run side by side between the arrays (y = 85.0 to 88.0 um and 88.4 to 91.4 um), both to x = 194.2 um.
 - Each bottom plate is one sheet of metal3 under its 20 units, so the units' own metal4 bottom-plate straps are left unconnected.
-- The power switches stand at the right end of the spines in two rows that mirror each other: S6, S3, S1 and S5 above the spines, S7, S4 and S2 below. Every source and drain stripe carries a metal2 strap over its whole length. Straps on the capacitor node leave towards the spines and the others towards the outside, where each set lands on a metal2 and metal3 bar.
-- S6 reaches t2 on metal5 across the t1 spine.
-- Three logic bands stand above the upper switch row: the switch drivers first, then the phase order logic, then the level shifter with the request and sense inverters. The drivers take the band nearest the switches to keep the gate nets short.
-- The gate nets g12, g34, g5 and g67 run from the switch rows to the driver band on metal2 lanes at the right. Metal4 risers carry them and the other shared nets (d12, d34, d5, d67, request2, g5_n) between the bands.
+- The switches stand at the right end of the spines in two rows that mirror each other. The upper row holds S9, S6, S6P, S3, W3B, W3A, S1, S5 and S5N, the lower row S7, S10, S4, S2 and S8. Every source and drain stripe carries a metal2 strap over its whole length. Straps on the capacitor node leave towards the spines and the others towards the outside, where each set lands on a metal2 and metal3 bar.
+- S6 and S6P reach t2 on metal5 across the t1 spine.
+- W3B and W3A stand beside S3 and set its well. Their n-wells merge with that of S3, and the three rings are joined in metal1. W3A takes the well on its inner bar, where the inner band is free of b1 and t1.
+- The nfet rings reach vss in pairs across the spines (S9 through S7, S6 through S10, S5N through S8), and S10 and S8 go down to the vss rail below the lower vout rail. The ring of S6P reaches the vin rail of the first logic band.
+- Five logic bands stand above the upper switch row, each a row of devices on either side of a channel. The drivers of S1 to S7 take the first band and the phase order of the 2/3 mode the second. The third holds the other drivers and the first steps of the 1/3 order, the fourth the rest of that order and the mode inverters, and the fifth the requests, the gate of W3A and the level shifter. Neighbouring bands share a rail, and the first band's lower row stands on vin.
+- Nets share a channel track where their runs do not overlap. Where a stub from the lower row and a stub from the upper row meet at one x, the lower row's net takes the lower track. A net used in more than one band rises on metal4 at the free position nearest the mean of its pins.
+- The switch gates and the three inputs from the top edge run on 14 metal2 lanes at a pitch of 1.2 um right of the switches. Every band that uses a gate net reaches its lane, and no switch gate is used above the fourth band.
+- The level shifter's input pfet sits on vlogic at the left end of the fifth band's lower row, 2.8 um from the vin rail and more than 2 um from the vin well.
 - vss comes in on a metal4 spine and vin on a metal5 spine at the right edge. vout is a metal4 rail along each switch row, joined at the right end.
 
 | Port | Layer | Label at (um) |
 |---|---|---|
-| vin | metal5 | 181.2, 170.7 |
-| vout | metal4 | 171.9, 88.2 |
-| vss | metal4 | 178.4, 153.7 |
-| fire | metal2 | 175.6, 176.2 |
-| run | metal2 | 176.6, 176.2 |
+| vin | metal5 | 215.4, 204.9 |
+| vout | metal4 | 195.9, 88.2 |
+| vlogic | metal1 | 136.4, 186.7 |
+| vss | metal4 | 212.6, 204.9 |
+| fire | metal2 | 210.6, 205.2 |
+| run | metal2 | 208.2, 205.2 |
+| third | metal2 | 209.4, 205.2 |
+
+The ports are numbered in the order of the schematic's subcircuit (vin vout vlogic vss fire run third), which the extracted netlist keeps.
 
 ## Matching
 
-The two capacitors must hold equal charge in the series phase, so C1 and C2 are drawn as exact mirror images with the same units, bridges and spines. The extracted wiring agrees to within 1 % (t1 1023.8 fF against t2 1015.2 fF, b1 1157.8 fF against b2 1157.5 fF). S1 and S2, and S3 and S4, are drawn with the same generator parameters and the same procedure, mirrored, so their straps, bars and gate risers are the same length.
+The two capacitors must hold equal charge in the series phase of the 2/3 mode and in the rest phase of the 1/3 mode, so C1 and C2 are drawn as exact mirror images with the same units, bridges and spines. The extracted wiring agrees to within 1.3 % (t1 1035.9 fF against t2 1041.6 fF, b1 1182.0 fF against b2 1167.3 fF).
 
-Two differences are intended. S6 is one finger and S7 two, as in the schematic, and only t2 crosses to S6 on metal5. The logic is not matched, since no figure depends on it.
+S1 and S2, and S3 and S4, are drawn with the same generator parameters and the same procedure, mirrored, so their straps, bars and gate risers are the same length. The 1/3 mode rests with C1 across the rail through S5N and S9 and with C2 through S8 and S7, so S5N and S8, and S9 and S7, are mirrored pairs in the same way.
+
+The other differences are intended. S6 is one finger beside the four of S6P, S10 stands under them, and W3B and W3A have no partner in the lower row. The logic is not matched, since no figure depends on it.
 
 ## Sign-off results
 
-All figures in this section come from `signoff run signoff/mv_network.toml` (run folder signoff2), which ended in SIGNOFF PASS. The network bench runs on the extracted netlist at each corner.
+All figures in this section come from `signoff run signoff/mv_network.toml -j 2` (run folder signoff), which ended in SIGNOFF PASS. The network bench runs on the extracted netlist at each corner.
 
 | Check | Result | CPU (s) |
 |---|---|---|
-| DRC, the kit's KLayout deck and Magic's full rules | no violation | 21.7 |
-| LVS, Magic extraction and netgen | 59 devices and 5 ports match | 4.0 |
-| Extraction, capacitance only | 2,795 fF of wiring | 3.7 |
-| Row network_charge at tt | 98.34 % | 18.3 |
-| Row network_charge at ss_cold | 95.09 % (worst) | 19.3 |
-| Row network_charge at ff_hot | 100.93 % | 19.6 |
-| Fault t1_spine_via | caught by LVS | 10.3 |
+| DRC, the kit's KLayout deck and Magic's full rules | no violation | 15 |
+| LVS, Magic extraction and netgen | 181 devices, 91 nets and 7 ports match | 10 |
+| Extraction, capacitance only | 3,518 fF of wiring | 10 |
+| Row network_charge at tt | 98.22 % | 57.7 |
+| Row network_charge at ss_cold | 95.22 % (worst) | 49.0 |
+| Row network_charge at ff_hot | 100.75 % | 71.3 |
+| Fault t1_spine_via | caught by LVS | 12 |
 
-The DRC, LVS and extraction times were taken in separate runs with `--only` (run folders only_drc, only_lvs and only_pex), the fault's in run folder fault1. The bench times are ngspice's own analysis times. The whole run took 90 s of CPU and 51 s of wall time on two cores, and the layout build takes 2.7 s. This is about 1.6 of the 180 CPU minutes that CI allows.
+The check times are the wall times that signoff prints, and the bench times are ngspice's own analysis times. The whole run took 2 minutes 24 s of wall time on two cores.
 
-The same extracted netlist gives these node figures on the network bench, which the rows of signoff/maevolt.toml hold:
+The same extracted netlist gives these figures on the network bench, whose node rows signoff/maevolt.toml holds:
 
-| Corner | node_min_v (V) | node_above_vin_v (V) | t_ctrl_ns |
-|---|---|---|---|
-| tt | -0.292 | 0.143 | 5.53 |
-| ss_cold | -0.277 | 0.145 | 5.97 |
-| ff_hot | -0.296 | 0.132 | 5.17 |
+| Corner | node_min_v (V) | node_above_vin_v (V) | t_ctrl_ns | S3 well below max(b1, vout) (V) |
+|---|---|---|---|---|
+| tt | -0.249 | 0.122 | 7.08 | 0.40 |
+| ss_cold | -0.241 | 0.123 | 7.58 | 0.33 |
+| ff_hot | -0.256 | 0.117 | 6.72 | 0.45 |
 
-Note that node_min_v lies only 4 mV inside its limit of -0.3 V at ff_hot. The wiring of the four gate nets deepens the dip by about 40 mV at tt (-0.253 V without it, run folder attrib2), most likely through the 5.1 fF that g34 couples to each bottom plate.
+The last column is the bench's well_forward_v. S3's gate couples into its well as it falls, and W3A holds the well within about the 0.41 V by which b1 already rises above vout at the start of each transfer (forward_max_v). W3A is four fingers wide for this reason. With one finger of 10 um the well fell 0.73 V below vout at tt.
+
+The 1/3 bench (benches/network_third.sp) on the same netlist at tt, run by `signoff sim signoff/maevolt.toml network_third --corner tt` (run folder e13_f):
+
+| Figure | Value |
+|---|---|
+| Charge a transfer against 1.5 C_f (V_IN - 3 V_OUT), rail at 0.90 V | 95.40 % |
+| Lowest and highest node in 1/3 transfers | -0.041 V (b2 -0.036 V) and V_IN + 0.040 V |
+| Lowest and highest node through the steps of the mode in fire phases | -0.050 V and V_IN + 0.147 V |
+| S3 well below max(b1, vout), 1/3 transfers and the step back | 0.26 V |
+| Drive charge from VIN a transfer | 4.93 pC (16.3 pJ) |
+| CPU | 38 s |
 
 ## Extracted capacitances
 
-The capacitances that matter are those of the flying-capacitor plates and of the nets that swing from 0 to vin in every transfer. The table lists each net's total wiring capacitance to all other nets, with the estimate that the schematic carried before the layout existed.
+The capacitances that matter are those of the flying-capacitor plates and of the nets that swing from 0 to vin in every transfer. The table lists each net's total wiring capacitance to all other nets.
 
-| Net | Extracted (fF) | Main coupling | Former estimate (fF) |
-|---|---|---|---|
-| b1, b2 | 1157.8, 1157.5 | 957.6 to t1 or t2, 165 and 170 to vss | 200 |
-| t1, t2 (apart from b1, b2) | 66.2, 57.6 | vss, vin, each other | 45, 30 |
-| g34 | 70.2 | 19.6 to vout, 10.6 to g67, 8.9 to vss | 20 |
-| g12 | 44.3 | vin, vss, g34 | 20 |
-| g67 | 43.5 | vss, g34 | 10 |
-| g5 | 23.0 | vss | 10 |
-| d12, d34, d5, d67 | 12.6 to 14.1 | the first driver stage, vss | 3 |
-| request2 | 17.3 | vss, phase logic | 8 |
-
-Much of the gate wiring lies inside the generated devices. A 10-finger S3 extracted alone has 7.8 fF between its poly fingers and its source and drain stripes, about half on each side, so the lanes and tracks can only trim the rest.
-
-The 957.6 fF between each pair of plates is mostly an artefact of the kit's Magic rules. They keep the MIM top plate on its own plane, so the unit's metal4 over the top plate is extracted as coupling to the metal3 bottom plate, beside the kit's MIM device that already models that area. One unit extracted alone gives 43.8 fF of it (run folder mim), and a bare metal4 plate of the unit's size over metal3 gives 46.9 fF. The 20 units account for 876 fF and the bridges for the rest. This adds about 4.8 % to C_f in every simulation of the extracted netlist, which raises network_charge. Without these capacitors network_charge reads 94.39 % at tt and 91.88 % at ss_cold (run folder attrib2). The sign-off extraction is not ours to change, so the rows are judged with them.
-
-## Energy on the whole circuit
-
-The whole circuit was run with the extracted network in both instances and with the schematic network. Both runs use `signoff sim signoff/maevolt.toml regulation --corner tt --at iload=100u --samples 0`, the second with `--schematic`.
-
-| Figure | Extracted (reg_tt2) | Schematic (reg_tt_schematic) |
+| Net | Extracted (fF) | Main coupling |
 |---|---|---|
-| Rail mean (V) | 1.6575 | 1.6574 |
-| Ripple (mV) | 21.46 | 20.54 |
-| Input power (uW) | 306.4 | 294.4 |
-| Efficiency (%) | 54.10 | 56.30 |
-| Mean time a transfer (us) | 0.434 | 0.422 |
-| CPU (s) | 196 | 239 |
+| b1, b2 | 1182.0, 1167.3 | 961 to t1 or t2, 172 to vss |
+| t1, t2 (apart from b1, b2) | 74.6, 81.0 | vss, each other |
+| g34 | 80.5 | 18.9 to vout, 12.3 to vss |
+| g1, g2 | 60.7, 41.1 | vss, vin, each other |
+| g6, g7 | 65.3, 64.0 | vss, the neighbouring lanes |
+| g5 | 34.5 | g6, vss |
+| g6p, g10 | 57.1, 61.2 | 12.7 to each other, vss |
+| g9, g58 | 47.3, 34.2 | vss |
+| w3 | 58.2 | 28.9 to vss, 16.9 to vout |
 
-CPU times on this shared machine vary with its load. An earlier extracted run, beside the schematic run, took 284 s. These runs still had the first controller with its delay chain (8.1 pJ a transfer). With the latch-pair controller the efficiency at 100 uA and tt on the extracted network is the README's figure, from the CI run.
+The 961 fF between each pair of plates is mostly an artefact of the kit's Magic rules, as in the first layout. They keep the MIM top plate on its own plane, so the unit's metal4 over the top plate is extracted as coupling to the metal3 bottom plate, beside the kit's MIM device that already models that area. This adds about 4.8 % to C_f in every simulation of the extracted netlist, which raises network_charge.
 
-Two more whole-circuit cases on the extracted network keep their rows:
+## Energy a transfer
 
-| Case (run folder) | Rail mean (V) | Ripple (mV) | Re-arm margin (ns) | CPU (s) |
-|---|---|---|---|---|
-| ss_cold, 200 uA (reg_ss_200u) | 1.6495 | 11.98 | 16.6 | 205 |
-| ff_hot, 10 uA (reg_ff_10u) | 1.6662 | 31.41 | 29.8 | 226 |
+The layout costs more drive energy than the schematic in both modes, mostly in the wiring of the logic and the gate nets. The clean measure is the input charge beyond the ideal network's, which is qin_pc less 2/3 dq_pc in the 2/3 mode and less 1/3 dq_pc in the 1/3 mode. The runs below are the network benches at tt, on copies of the extracted netlist with groups of wiring capacitors left out.
 
-The schematic no longer carries wire loads, so it reads higher than the 55.01 % of the schematic with estimated loads. The extracted network misses the efficiency row (55 %) by 0.9 points. Reaching 57 % at 100 uA needs 15.6 uW less input power, which is about 6.8 pJ a transfer at 2.3 M transfers/s.
-
-To find where the extra energy goes, we ran the network bench at tt on copies of the extracted netlist with groups of wiring capacitors left out (run folder attrib2). The clean measure is the input charge beyond two thirds of the output charge, qin_pc - 2/3 dq_pc, since an ideal 3:2 network draws exactly that much. The bench's own qin_drive_pc is not used here, because it takes the flying-capacitor charge at the nominal C_f and so books the overlap artefact above as drive.
-
-| Wiring left in | Extra input charge (pC a transfer) | t_ctrl_ns |
+| Wiring left in | 2/3 mode (pC a transfer) | 1/3 mode (pC a transfer) |
 |---|---|---|
-| none (the schematic) | 2.85 | 2.90 |
-| plates only | 3.37 | 2.98 |
-| plates and logic, no gate nets | 3.76 | 4.06 |
-| plates and gate nets, no logic | 4.07 | 4.33 |
-| all but the overlap artefact | 4.60 | 5.53 |
-| all | 4.60 | 5.53 |
+| none | 3.09 | 2.09 |
+| plates and supplies only | 3.50 | 2.53 |
+| all | 5.64 | 5.25 |
 
-The extracted network draws 1.75 pC (5.8 pJ) a transfer more than the schematic. About 0.84 pC goes into the wiring of the four gate nets, 0.54 pC into the logic nets, and 0.52 pC into the plates' parasitics, mostly the bottom plates to the substrate. The groups overlap a little, since slower edges in the logic also add crowbar current in the driver stages. The drive then comes to about 13.8 pJ a transfer against the 10 pJ of the power budget. At 2.3 M transfers/s the 5.8 pJ accounts for the 12 uW that separates the two whole-circuit runs.
+The drawn network with seven switches drew 4.60 pC a transfer beyond the ideal in the 2/3 mode on the same bench (run folder n23_head_ext), so the 2/3 mode now costs about 1.0 pC (3.4 pJ) a transfer more. Most of it is wiring of the gate nets. S1 and S2, and S6 and S7, no longer share a gate net, and each of the four nets has its own lane and tracks. In the 1/3 mode the logic and gate wiring adds 2.7 pC (9.0 pJ) a transfer to the 2.5 pC that the devices and plates cost. The largest single items are the seven gate nets that switch in that mode, at 0.4 to 0.7 pJ each.
