@@ -6,7 +6,7 @@ VRF rf 0 {vdd}
 VTR tr 0 {tramp}
 
 * DEVICE UNDER TEST
-XBIAS vin 0 ib_fire ib_rescue ib_rescue_sw ib_start bias_ok mv_bias
+XBIAS vin 0 ib_fire ib_rescue ib_rescue_sw ib_start bias_ok ib_logic mv_bias
 
 * RECEIVER DIODES
 * The receivers sit on their own copy of the ramp, so VIN carries the bias's own current alone. The
@@ -18,6 +18,7 @@ XPR ib_rescue ib_rescue rx rx sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 
 VMS ib_rescue_sw_rx ib_rescue_sw 0
 XPS ib_rescue_sw_rx ib_rescue_sw_rx rf rf sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPT ib_start ib_start rx rx sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPL ib_logic ib_logic rx rx sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 CW_OK bias_ok 0 10f
 
 .control

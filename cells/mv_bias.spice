@@ -1,4 +1,4 @@
-.subckt mv_bias vin vss ib_fire ib_rescue ib_rescue_sw ib_start bias_ok
+.subckt mv_bias vin vss ib_fire ib_rescue ib_rescue_sw ib_start bias_ok ib_logic
 
 * CORE
 XMP1 pg pg vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -32,6 +32,10 @@ XMNR2 ib_rescue ng vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=
 XMNS1 ib_rescue_sw ng vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNS2 ib_rescue_sw ng vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNT1 ib_start ng vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, 0.25 uA
+XMNL1 ib_logic ng l1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four units in series, about 60 nA
+XMNL2 l1 ng l2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNL3 l2 ng l3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNL4 l3 ng vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * START-UP AND BIAS DETECTOR
 * A weak always-on pull-up holds det high at zero current, which starts the core through XMNST.
@@ -82,4 +86,7 @@ Cw_w7 w7 vss 2f
 Cw_det det vss 3f
 Cw_o1 o1 vss 2f
 Cw_o2 o2 vss 2f
+Cw_l1 l1 vss 1f
+Cw_l2 l2 vss 1f
+Cw_l3 l3 vss 1f
 .ends mv_bias
