@@ -1,5 +1,6 @@
 Maevolt brown-out: return from 2.0 V after the hold at 100 uA
 
+.param third=0
 .param iload=100u
 .param vlow=2.0
 .param vhold=1.50
@@ -20,18 +21,22 @@ Rsrc vsrc vin 1
 Vmark mark 0 pwl(0 0 {tback} 0 {tback+1n} 1)
 Vrefs vrefs 0 1.2
 Rref vrefs vref 10k
-xdut vin 0 vout vref maevolt
+xdut vin 0 vout vref third maevolt
+* third = 1 ties the mode strap to vin, for the 1/3 mode
+Ethird third 0 vin 0 {third}
 
 * LOAD
 * Resistive, so the rail rests at 0 V in the dip rather than being pulled below it.
 Rload vout 0 {1.65/iload}
 
 * STATE AT THE START OF THE HOLD
-* The flying capacitors rest in series across the rail, and the start latch is clear.
+* The flying capacitors rest in series across the rail, the start latch is clear, the mode latch is
+* open, and the logic supply's switch is closed.
 .ic v(vout)={vhold}
 + v(xdut.xneta.t1)={vhold} v(xdut.xneta.b1)={vhold/2} v(xdut.xneta.t2)={vhold/2} v(xdut.xneta.b2)=0
 + v(xdut.xnetb.t1)={vhold} v(xdut.xnetb.b1)={vhold/2} v(xdut.xnetb.t2)={vhold/2} v(xdut.xnetb.b2)=0
-+ v(xdut.xstart.latch_q)=0 v(xdut.xstart.latch_qb)={vlow}
++ v(xdut.xstart.latch_q)=0 v(xdut.xstart.latch_qb)={vlow} v(xdut.xstart.rest)={vlow}
++ v(xdut.xlsup.closed)={vlow}
 
 .save v(vout) v(vsrc) v(mark) v(xdut.fire_a) v(xdut.fire_b) v(xdut.rst_n)
 .option klu method=gear
@@ -42,8 +47,8 @@ Rload vout 0 {1.65/iload}
 set wr_singlescale
 set wr_vecnames
 
-* STOP AFTER 8 TRANSFERS
-* From the input's return and the reset release, whichever is later, the run ends once 8 more transfers
+* STOP AFTER 4 TRANSFERS
+* From the input's return and the reset release, whichever is later, the run ends once 4 more transfers
 * have shown the rail regulating. The stop time of .tran only bounds a circuit that never fires again.
 stop when v(mark) > 0.5
 run
@@ -58,7 +63,7 @@ if time[length(time)-1] < tstop*0.999
   resume
 end
 let fires = 1
-while fires < 5
+while fires < 3
   if time[length(time)-1] > tstop*0.999
     break
   end

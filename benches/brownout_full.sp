@@ -1,5 +1,6 @@
 Maevolt brown-out, whole case: input from vdd to 2.0 V and back at 100 uA
 
+.param third=0
 .param iload=100u
 .param vpreset=1.63
 .param vlow=2.0
@@ -21,7 +22,9 @@ Rsrc vsrc vin 1
 Vmark mark 0 pwl(0 0 {tback} 0 {tback+1n} 1)
 Vrefs vrefs 0 1.2
 Rref vrefs vref 10k
-xdut vin 0 vout vref maevolt
+xdut vin 0 vout vref third maevolt
+* third = 1 ties the mode strap to vin, for the 1/3 mode
+Ethird third 0 vin 0 {third}
 
 * LOAD
 * Resistive, so the rail rests at 0 V in the dip rather than being pulled below it.
@@ -40,8 +43,8 @@ Rload vout 0 {1.65/iload}
 set wr_singlescale
 set wr_vecnames
 
-* STOP AFTER 8 TRANSFERS
-* From the input's return and the reset release, whichever is later, the run ends once 8 more transfers
+* STOP AFTER 4 TRANSFERS
+* From the input's return and the reset release, whichever is later, the run ends once 4 more transfers
 * have shown the rail regulating. The stop time of .tran only bounds a circuit that never fires again.
 stop when v(mark) > 0.5
 run
@@ -56,7 +59,7 @@ if time[length(time)-1] < tstop*0.999
   resume
 end
 let fires = 1
-while fires < 5
+while fires < 3
   if time[length(time)-1] > tstop*0.999
     break
   end

@@ -9,7 +9,8 @@ RREF vrefs vref 10k
 * BIAS
 * The tail current comes from mv_bias, as in the top level, so the idle current follows the corner as the
 * whole circuit's does. Its other sinks end on vin.
-XBIAS vin 0 ibias ib_rescue ib_rescue_sw ib_start bias_ok mv_bias
+XBIAS vin 0 ibias ib_rescue ib_rescue_sw ib_start bias_ok ib_logic mv_bias
+VSINKL vin ib_logic 0
 VSINKS vin ib_rescue 0
 VSINKSW vin ib_rescue_sw 0
 VSINKST vin ib_start 0

@@ -1,5 +1,6 @@
 Maevolt at rest: idle current of the fire comparator in the whole circuit
 
+.param third=0
 .param vpreset=1.675
 
 .include ../cells/maevolt.spice
@@ -10,7 +11,9 @@ Vsrc vsrc 0 {vdd}
 Rsrc vsrc vin 1
 Vrefs vrefs 0 1.2
 Rref vrefs vref 10k
-xdut vin 0 vout vref maevolt
+xdut vin 0 vout vref third maevolt
+* third = 1 ties the mode strap to vin, for the 1/3 mode
+Ethird third 0 vin 0 {third}
 
 * PRESETS
 * The rail starts 25 mV above the fire threshold, as in the comparator bench, and only the divider

@@ -1,10 +1,11 @@
 Maevolt input fall from 3.6 to 3.0 V in 1 us
 
+.param third=0
 .param iload=100u
 .param vpreset=1.63
 * Transfers carry the least charge at 3.0 V, so each side of the step is timed at the charge of 3.6 V.
 .param charge={3*20p*(3.6-1.5*vpreset)}
-.param tstep={2u + 8*charge/iload}
+.param tstep={2u + 6*charge/iload}
 .param tstop={tstep + 1u + 3*charge/iload}
 
 .include ../cells/maevolt.spice
@@ -15,7 +16,9 @@ Vsrc vsrc 0 pwl(0 3.6 {tstep} 3.6 {tstep+1u} 3.0)
 Rsrc vsrc vin 1
 Vrefs vrefs 0 1.2
 Rref vrefs vref 10k
-xdut vin 0 vout vref maevolt
+xdut vin 0 vout vref third maevolt
+* third = 1 ties the mode strap to vin, for the 1/3 mode
+Ethird third 0 vin 0 {third}
 
 * LOAD
 Iload vout 0 {iload}

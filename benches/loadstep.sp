@@ -1,5 +1,6 @@
 Maevolt load stepping between 10 and 200 uA
 
+.param third=0
 .param vpreset=1.63
 .param tolscale=1
 .csparam tolscale={tolscale}
@@ -15,7 +16,9 @@ Vsrc vsrc 0 {vdd}
 Rsrc vsrc vin 1
 Vrefs vrefs 0 1.2
 Rref vrefs vref 10k
-xdut vin 0 vout vref maevolt
+xdut vin 0 vout vref third maevolt
+* third = 1 ties the mode strap to vin, for the 1/3 mode
+Ethird third 0 vin 0 {third}
 
 * LOAD
 * Three steps up to 200 uA with 20 ns edges, 2 us each, and 4 us back at 10 uA between them. The

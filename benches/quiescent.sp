@@ -1,7 +1,8 @@
 Maevolt input current at no load
 
+.param third=0
 .param vpreset=1.63
-.param charge={3*20p*(vdd-1.5*vpreset)}
+.param charge={third > 0.5 ? 1.5*20p*(vdd-3*vpreset) : 3*20p*(vdd-1.5*vpreset)}
 * The rail's own load is the divider (about 1 uA) and leakage, so 16 transfers take at most this long.
 .param tstop={4u + 16*charge/0.7u}
 
@@ -13,7 +14,9 @@ Vsrc vsrc 0 {vdd}
 Rsrc vsrc vin 1
 Vrefs vrefs 0 1.2
 Rref vrefs vref 10k
-xdut vin 0 vout vref maevolt
+xdut vin 0 vout vref third maevolt
+* third = 1 ties the mode strap to vin, for the 1/3 mode
+Ethird third 0 vin 0 {third}
 
 * PRESETS
 .include preset.spice
@@ -31,11 +34,11 @@ xdut vin 0 vout vref maevolt
 .control
 set wr_singlescale
 set wr_vecnames
-* STOP AFTER 8 TRANSFERS
+* STOP AFTER 6 TRANSFERS
 stop when v(xdut.fire_a) > 0.8
 run
 let fires = 1
-while fires < 5
+while fires < 4
   if time[length(time)-1] > tstop*0.999
     break
   end
@@ -52,8 +55,8 @@ while fires < 5
 end
 
 * WHOLE TRANSFERS
-meas tran t_first when v(xdut.fire_a)=0.8 rise=3
-meas tran t_last when v(xdut.fire_a)=0.8 rise=5
+meas tran t_first when v(xdut.fire_a)=0.8 rise=2
+meas tran t_last when v(xdut.fire_a)=0.8 rise=4
 meas tran iin_avg avg i(vsrc) from=$&t_first to=$&t_last
 meas tran vout_mean_v avg v(vout) from=$&t_first to=$&t_last
 let iin_ua = -1e6*iin_avg

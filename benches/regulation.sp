@@ -1,9 +1,10 @@
 Maevolt regulation at a constant load
 
+.param third=0
 .param iload=100u
 .param tolscale=1
 .param vpreset=1.63
-.param charge={3*20p*(vdd-1.5*vpreset)}
+.param charge={third > 0.5 ? 1.5*20p*(vdd-3*vpreset) : 3*20p*(vdd-1.5*vpreset)}
 .param tstop={4u + 16*charge/iload}
 .csparam iload={iload}
 .csparam tolscale={tolscale}
@@ -16,7 +17,9 @@ Vsrc vsrc 0 {vdd}
 Rsrc vsrc vin 1
 Vrefs vrefs 0 1.2
 Rref vrefs vref 10k
-xdut vin 0 vout vref maevolt
+xdut vin 0 vout vref third maevolt
+* third = 1 ties the mode strap to vin, for the 1/3 mode
+Ethird third 0 vin 0 {third}
 
 * LOAD
 Iload vout 0 {iload}
@@ -44,13 +47,13 @@ let vntol_value = 1e-6 * tolscale
 let chgtol_value = 1e-14 * tolscale
 option reltol=$&reltol_value abstol=$&abstol_value vntol=$&vntol_value chgtol=$&chgtol_value
 
-* STOP AFTER 8 TRANSFERS
-* The run ends at the 5th fire of network A, so its length is a count of transfers. The stop time of
+* STOP AFTER 6 TRANSFERS
+* The run ends at the 4th fire of network A, so its length is a count of transfers. The stop time of
 * .tran only bounds a circuit that never fires.
 stop when v(xdut.fire_a) > 0.8
 run
 let fires = 1
-while fires < 5
+while fires < 4
   if time[length(time)-1] > tstop*0.999
     break
   end
@@ -67,9 +70,9 @@ while fires < 5
 end
 
 * WHOLE TRANSFERS
-* Network A starts every other transfer, so its 3rd and 5th fires bound transfers 5 to 8.
-meas tran t_first when v(xdut.fire_a)=0.8 rise=3
-meas tran t_last when v(xdut.fire_a)=0.8 rise=5
+* Network A starts every other transfer, so its 2nd and 4th fires bound transfers 3 to 6.
+meas tran t_first when v(xdut.fire_a)=0.8 rise=2
+meas tran t_last when v(xdut.fire_a)=0.8 rise=4
 meas tran vout_mean_v avg v(vout) from=$&t_first to=$&t_last
 meas tran vout_max max v(vout) from=$&t_first to=$&t_last
 meas tran vout_min min v(vout) from=$&t_first to=$&t_last

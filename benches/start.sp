@@ -34,7 +34,11 @@ XMNLA1 low_hv_a lh_in_a 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.
 Cbo_x_a bo_x_a 0 2f
 
 * CASE A DUT AND LOADS
-Xsa vin_a vout_a 0 vref_a ib_a bias_ok_a low_hv_a vin_ok_a run_a ron_a rst_a mv_start
+* The mode strap follows vin from 150 us, while the start latch is set.
+Vtsa ts_a 0 pwl(0 0 150u 0 150.02u 1)
+Btha third_a 0 V = v(vin_a)*v(ts_a)
+Xsa vin_a vout_a 0 vref_a ib_a bias_ok_a low_hv_a third_a vin_ok_a run_a ron_a rst_a mode_a mv_start
+Cmode_a mode_a 0 60f
 Cvok_a vin_ok_a 0 20f
 Crun_a run_a 0 30f
 Cron_a ron_a 0 10f
@@ -68,7 +72,8 @@ XMPLB1 low_hv_b 0 drv_b drv_b sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 nf=1 ad=
 Cbo_x_b bo_x_b 0 2f
 
 * CASE B DUT AND LOADS
-Xsb vin_b vout_b 0 vref_b ib_b bias_ok_b low_hv_b vin_ok_b run_b ron_b rst_b mv_start
+Xsb vin_b vout_b 0 vref_b ib_b bias_ok_b low_hv_b 0 vin_ok_b run_b ron_b rst_b mode_b mv_start
+Cmode_b mode_b 0 60f
 Cvok_b vin_ok_b 0 20f
 Crun_b run_b 0 30f
 Cron_b ron_b 0 10f
@@ -96,14 +101,15 @@ XMPBC bias_ok_c 0 drv_c drv_c sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 nf=1 ad=
 XMPLC low_hv_c 0 drv_c drv_c sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * CASE C DUT AND LOADS
-Xsc vin_c vout_c 0 vref_c ib_c bias_ok_c low_hv_c vin_ok_c run_c ron_c rst_c mv_start
+Xsc vin_c vout_c 0 vref_c ib_c bias_ok_c low_hv_c 0 vin_ok_c run_c ron_c rst_c mode_c mv_start
+Cmode_c mode_c 0 60f
 Cvok_c vin_ok_c 0 20f
 Crun_c run_c 0 30f
 Cron_c ron_c 0 10f
 Crst_c rst_c 0 15f
 
 .option klu
-.save v(vin_c) v(vin_ok_c) v(vin_a) v(vin_ok_a) v(run_a) v(ron_a) v(rst_a) v(low_hv_a) i(Vina) v(vref_b) v(vin_ok_b) v(run_b) v(ron_b)
+.save v(mode_a) v(vin_c) v(vin_ok_c) v(vin_a) v(vin_ok_a) v(run_a) v(ron_a) v(rst_a) v(low_hv_a) i(Vina) v(vref_b) v(vin_ok_b) v(run_b) v(ron_b)
 .tran 10n 240u
 
 * THRESHOLD AND HYSTERESIS
@@ -132,6 +138,17 @@ Crst_c rst_c 0 15f
 .meas tran vin_ok_dip_v min v(vin_ok_a) from=126u to=127u
 .meas tran run_dip_v min v(run_a) from=126u to=127u
 .meas tran run_back_v min v(run_a) from=135u to=140u
+
+* MODE CHANGE
+* The strap's edge at 150 us must stop run first, and the mode latch may follow only once run is low.
+.meas tran t_stop when v(run_a)={vdd/2} fall=1 td=150u
+.meas tran t_mode when v(mode_a)={vdd/2} rise=1 td=141u
+.meas tran t_restart when v(run_a)={vdd/2} rise=1 td=150u
+.meas tran mode_stop_ns param='(t_stop - 150u) * 1e9'
+.meas tran mode_follow_us param='(t_mode - 150u) * 1e6'
+.meas tran mode_restart_us param='(t_restart - 150u) * 1e6'
+.meas tran mode_before_v max v(mode_a) from=0 to=150u
+.meas tran mode_at_stop_v find v(mode_a) when v(run_a)={vdd/2} fall=1 td=150u
 
 * BIAS LATE UNDER A HIGH BIAS_OK
 .meas tran vin_ok_c_rise_v find v(vin_c) when v(vin_ok_c)=1.0 rise=1

@@ -1,5 +1,6 @@
 Maevolt cold start from a 20 us input ramp
 
+.param third=0
 .param iload=10u
 .param tramp=20u
 .param vref_start=0
@@ -17,14 +18,16 @@ Maevolt cold start from a 20 us input ramp
 * By default VREF rises with VIN, as a reference powered from the same cell does. A slow ramp starts
 * at vfrom from its operating point, because below the detectors' thresholds the circuit follows
 * such a ramp at DC, and the steps of 10 ns would otherwise be spent on that part. Such a run can
-* end 8 transfers after the reset release (tmark early), since the rest of the ramp is a line change
+* end 4 transfers after the reset release (tmark early), since the rest of the ramp is a line change
 * far slower than the line-step bench's.
 Vsrc vsrc 0 pwl(0 {vfrom} {tend} {vdd})
 Rsrc vsrc vin 1
 Vmark mark 0 pwl(0 0 {tmark} 0 {tmark+1n} 1)
 Vrefs vrefs 0 pwl(0 {vref0} {vref_start+1n} {vref0} {vref_start+1n+vref_rise} 1.2)
 Rref vrefs vref 10k
-xdut vin 0 vout vref maevolt
+xdut vin 0 vout vref third maevolt
+* third = 1 ties the mode strap to vin, for the 1/3 mode
+Ethird third 0 vin 0 {third}
 
 * LOAD
 Rload vout 0 {1.65/iload}
@@ -38,8 +41,8 @@ Rload vout 0 {1.65/iload}
 set wr_singlescale
 set wr_vecnames
 
-* STOP AFTER 8 TRANSFERS
-* From the mark (the end of the ramp by default) and the reset release, whichever is later, the run ends once 8 more
+* STOP AFTER 4 TRANSFERS
+* From the mark (the end of the ramp by default) and the reset release, whichever is later, the run ends once 4 more
 * transfers have shown the rail regulating. The stop time of .tran only bounds a circuit that never fires.
 stop when v(mark) > 0.5
 run
@@ -54,7 +57,7 @@ if time[length(time)-1] < tstop*0.999
   resume
 end
 let fires = 1
-while fires < 5
+while fires < 3
   if time[length(time)-1] > tstop*0.999
     break
   end

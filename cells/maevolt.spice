@@ -1,20 +1,24 @@
-.subckt maevolt vin vss vout vref
+.subckt maevolt vin vss vout vref third
 
 * BIAS AND REFERENCE PATH
-xbias vin vss ib_fire ib_rescue ib_rescue_sw ib_start bias_ok mv_bias
+xbias vin vss ib_fire ib_rescue ib_rescue_sw ib_start bias_ok ib_logic mv_bias
 xdiv vout vss tap_fire tap_rescue mv_divider
+xsel vin vss vout vref mode tap_fire tap_rescue fire_ref fire_sense rescue_ref rescue_sense mv_threshold_select
 
 * COMPARATORS
-xcmpf vin vout vss vref tap_fire ib_fire below_hv below mv_comparator
-xcmpr vin vss vref tap_rescue ib_rescue low_hv mv_rescue_comparator
+xcmpf vin vlogic vss fire_ref fire_sense ib_fire below_hv below mv_comparator
+xcmpr vin vss rescue_ref rescue_sense ib_rescue low_hv mv_rescue_comparator
 
 * START-UP AND CONTROL
-xstart vin vout vss vref ib_start bias_ok low_hv vin_ok run rescue_on_n rst_n mv_start
-xctrl vout vss below rst_n fire_a fire_b mv_ctrl
+xstart vin vlogic vss vref ib_start bias_ok low_hv third vin_ok run rescue_on_n rst_n mode mv_start
+xctrl vlogic vss below rst_n fire_a fire_b mv_ctrl
+
+* LOGIC SUPPLY
+xlsup vin vout vss vref mode ib_logic vlogic mv_logic_supply
 
 * POWER STAGE
-xneta vin vout vss fire_a run mv_network
-xnetb vin vout vss fire_b run mv_network
+xneta vin vout vlogic vss fire_a run mode mv_network
+xnetb vin vout vlogic vss fire_b run mode mv_network
 xresc vin vout vss rescue_on_n ib_rescue_sw mv_rescue
 xcout vout vss mv_outcap
 
@@ -24,6 +28,10 @@ Cw_vout vout vss 200f
 Cw_vref vref vss 30f
 Cw_tap_fire tap_fire vss 10f
 Cw_tap_rescue tap_rescue vss 10f
+Cw_third third vss 10f
+Cw_mode mode vss 60f
+Cw_vlogic vlogic vss 100f
+Cw_ib_logic ib_logic vss 20f
 Cw_ib_fire ib_fire vss 20f
 Cw_ib_rescue ib_rescue vss 20f
 Cw_ib_rescue_sw ib_rescue_sw vss 20f

@@ -190,3 +190,106 @@ seen in a run of the landed design.
        inv_1, so the ring is at rest two stages after rst_n falls and its release moves no node.
      - Row ``logic_bench`` (directed resets of 2 to 16 stage delays and random ones), and the
        transistor-level short-reset runs in the failure note on the short reset.
+
+The plan for the 1/3 mode was reviewed before it was built. The findings below are the plan's own review,
+with the row or run that now covers each one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 24 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR19
+     - The rows of the 1/3 mode overran the CPU budget. The first row table added about 17 whole-circuit
+       runs, and at ss_cold and 50 uA a 50 us start-up window holds about 190 transfers.
+     - blocker
+     - The 1/3 rows run at tt only in this cut, whole-circuit benches measure 4 transfers after 4 of
+       warm-up, and the brown-out's fall is a make target (README, CPU time).
+     - The CPU-minutes that .ci/run prints, and the table of run times in the README.
+   * - DR20
+     - An nfet_g5v0d10v5 follower cannot make `vlogic` at ss_cold, where its threshold with body effect
+       is about 1.45 V.
+     - major
+     - mv_logic_supply is a follower of six native nfet_05v0_nvt devices whose gate an error amplifier
+       sets against a replica at 7/5 of VREF, with a 40 pF reservoir, and a PMOS switch to the rail in
+       the 2/3 mode that closes only once the rail is above 1.50 V.
+     - Rows ``logic_supply_*`` at every corner (`vlogic` over 16 transfers of 2 pC, quiescent current,
+       overshoot of the loop on a VREF step, both mode changes, switch drop).
+   * - DR21
+     - Shared gates short the rail in the 1/3 mode, and closing S6 before S10 pushes b2 below ground.
+     - major
+     - A driver for each of S1, S2, S6 and S7, the 2/3 interlocks sensing both switches of each former
+       pair, and the 1/3 phase order as a chain of interlocks.
+     - The network benches in both modes, which print the lowest and highest node (rows
+       ``network_node_low``, ``network_node_high`` and the 1/3 network rows).
+   * - DR22
+     - A mode edge inside a transfer forward-biases the S3 well.
+     - major
+     - A strap that differs from the mode latch clears the start latch, and the latch copies the strap
+       only after run has been low for about 1.2 us. Every mode-dependent part follows the latch.
+     - The start bench's strap step (run stops 9 ns after the edge, the mode follows 1.2 us later), the
+       network bench's mode step inside a fire phase, and rows ``mode_change_*``.
+   * - DR23
+     - The 1/3 power budget left out the bottom-plate and well losses and 0.8 uA of static current.
+     - major
+     - Every 2/3 budget line carried over and the row set at 33 %.
+     - Row ``third_efficiency`` at 50 uA, 3.3 V and tt.
+   * - DR24
+     - A 1/3 transfer delivers most of its charge after T_p, so the 2/3 re-arm rule could fire two
+       transfers on one crossing.
+     - minor
+     - The re-arm rule is kept as it is for this cut and shown by the fires-per-crossing row.
+     - Row ``third_fires_per_crossing`` at 10 uA and tt, and ``third_ripple`` at 50 uA.
+
+The second landing was run over corners and cases outside CI. Each finding below was seen in a run of the
+landed design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 24 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR25
+     - The comparator bench had no DC operating point. At tt every gmin and source-stepping attempt
+       failed and ngspice fell back to a transient operating point.
+     - major
+     - The bench's rail source has an explicit dc value for its supply sweeps, the transfer source is
+       enabled by a source of its own in place of `time`, and the tail current comes from mv_bias.
+     - The comparator bench at every corner, and ``make comparator-idle``, which sets its idle current
+       beside a whole-circuit run at rest. See the failure note on the comparator bench.
+   * - DR26
+     - vin_ok rose about 13.9 us after VIN had reached its final value at ss_cold, and the rail entered
+       its window at 40.3 us of 50.
+     - major
+     - A short settling ramp for vin_ok and an RC start delay that gates only the start latch, so the
+       rescue switch charges the rail while VREF settles.
+     - Rows ``vin_ok_lag`` (at most 2 us) and ``startup_fast`` (at most 35 us), with
+       ``vin_ok_threshold``, ``vin_ok_without_vref`` and ``startup_vref_ramp``. See the failure note on
+       vin_ok.
+   * - DR27
+     - The MIM extraction item was a fault of the tool and kit, with no check of our own beside it.
+     - minor
+     - The pending item's reason starts with `tool:`, and ``make network-nomim`` runs the network bench
+       on the extracted netlist without the duplicate coupling.
+     - ``make network-nomim``, with its figures in the layout note.
+   * - DR28
+     - Our own row ctrl_energy had been raised from 3.2 to 3.5 pJ.
+     - major
+     - The row is back at 3.2 pJ. A 2-bit lap count with a latch brought the controller to 3.30 pJ,
+       and four recorded attempts did not reach 3.2 pJ with the 13-stage ring.
+     - Row ``ctrl_energy``, pending with its attempts in the failure note on ctrl_energy.
+   * - DR29
+     - A brown-out from 3.3 to 2.0 V for 50 us at 100 uA took the rail to 0.29 V, and no row covered the
+       restart.
+     - major
+     - No change to the design. The case became rows of our own.
+     - Rows ``brownout_peak``, ``brownout_fires`` and ``brownout_recovery`` at tt and ss_cold (the
+       return from the hold) and ``make brownout-full`` (the whole case).

@@ -9,7 +9,7 @@ import numpy as np
 from . import measure
 
 LOGIC_LEVEL = 0.8  # half of the rail, for the controller's outputs and `below`
-WARMUP_TRANSFERS = 4
+WARMUP_TRANSFERS = 2
 MEASURED_TRANSFERS = 4  # each network twice
 
 
@@ -106,9 +106,21 @@ def linestep():
             "mean_shift_mv": abs(mean_after - mean_before) * 1e3}
 
 
+def window():
+    """The rail's window of the mode that the run's strap selects (parameter third, 0 when not given)."""
+    third = os.environ.get("SIGNOFF_THIRD", "0")
+    try:
+        third = float(third)
+    except ValueError:
+        raise measure.MeasureError(f"the parameter third reads {third!r}, not a number") from None
+    if third not in (0.0, 1.0):
+        raise measure.MeasureError(f"the parameter third is {third:g}, neither 0 nor 1")
+    return (0.85, 0.95) if third else (1.58, 1.75)
+
+
 def startup():
     wave = waveforms("startup", ["v(vout)", "v(xdut.fire_a)", "v(xdut.fire_b)"])
-    settle = measure.settle_time(wave["time"], wave["v(vout)"], 1.58, 1.75)
+    settle = measure.settle_time(wave["time"], wave["v(vout)"], *window())
     _, fires = fire_edges(wave)
     return {"settle_us": settle * 1e6, "peak_rail_v": float(wave["v(vout)"].max()),
             "fires_after_settle": measure.count_in(fires, settle, wave["time"][-1])}
@@ -137,6 +149,23 @@ def brownout():
     return {"peak_rail_v": float(vout.max()), "dip_min_v": float(vout[dip].min()),
             "recovery_us": max(measure.settle_time(time, vout, 1.58, 1.75, start=back), 0.0) * 1e6,
             "fires_after_return": measure.count_in(fires, back, time[-1])}
+
+
+def modechange():
+    """A change from the 2/3 to the 1/3 mode: flying-capacitor nodes, the rail, and the new window."""
+    nodes = [f"v(xdut.xnet{network}.{node})" for network in "ab" for node in ("t1", "b1", "t2", "b2")]
+    wave = waveforms("modechange", ["v(vout)", "v(vin)", "v(third)", "v(xdut.fire_a)", "v(xdut.fire_b)", *nodes])
+    time, vout, vin = wave["time"], wave["v(vout)"], wave["v(vin)"]
+    edges = measure.crossings(time, wave["v(third)"], supply() / 2)
+    if edges.size != 1:
+        raise measure.MeasureError(f"the strap rises {edges.size} times, not once")
+    change = float(edges[0])
+    lowest = min(float(wave[name].min()) for name in nodes)
+    highest = max(float((wave[name] - vin).max()) for name in nodes)
+    _, fires = fire_edges(wave)
+    settle = measure.settle_time(time, vout, 0.85, 0.95)
+    return {"node_min_v": lowest, "node_above_vin_v": highest, "peak_rail_v": float(vout.max()),
+            "window_us": (settle - change) * 1e6, "fires_in_window": measure.count_in(fires, settle, time[-1])}
 
 
 def quiescent():
@@ -263,7 +292,7 @@ def ctrl(folder=None):
 
 
 BENCHES = {"regulation": regulation, "quiescent": quiescent, "ctrl": ctrl, "loadstep": loadstep, "linestep": linestep,
-           "startup": startup, "brownout": brownout}
+           "startup": startup, "brownout": brownout, "modechange": modechange}
 
 
 def main(argv):

@@ -58,15 +58,15 @@ def test_regulation_counts_one_fire_per_crossing(run_folder):
 
 def test_regulation_finds_a_double_fire_and_a_rescue(run_folder):
     starts = np.arange(1, 31) * 1e-6
-    fires = sorted([*(starts + 60e-9), 6.2e-6])
-    write(run_folder, "regulation", regulation_wave(fires, starts, rescue_starts=[5.5e-6]))
+    fires = sorted([*(starts + 60e-9), 4.2e-6])
+    write(run_folder, "regulation", regulation_wave(fires, starts, rescue_starts=[3.5e-6]))
     figures = post.regulation()
     assert figures["fires_per_crossing"] == 2
     assert figures["rescue_activations"] == 1
 
 
 def test_regulation_run_too_short_fails(run_folder):
-    starts = np.arange(1, 9) * 1e-6
+    starts = np.arange(1, 7) * 1e-6
     write(run_folder, "regulation", regulation_wave(starts + 60e-9, starts))
     with pytest.raises(measure.MeasureError, match="never came"):
         post.regulation()

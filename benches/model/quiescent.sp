@@ -1,5 +1,6 @@
 Maevolt blocks at rest with the rail held, and the rail's reservoir
 
+.param third=0
 .param vhold=1.68
 .param vpreset={vhold}
 
@@ -14,7 +15,9 @@ Vrefs vrefs 0 1.2
 Rref vrefs vref 10k
 Vhold hold 0 {vhold}
 Rhold hold vout 1
-xdut vin 0 vout vref maevolt
+xdut vin 0 vout vref third maevolt
+* third = 1 ties the mode strap to vin, for the 1/3 mode
+Ethird third 0 vin 0 {third}
 
 * RESERVOIR ALONE
 Vcap cap_src 0 pwl(0 1.6 20u 1.6 21u 1.7)
