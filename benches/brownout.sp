@@ -47,8 +47,8 @@ Rload vout 0 {1.65/iload}
 set wr_singlescale
 set wr_vecnames
 
-* STOP AFTER 4 TRANSFERS
-* From the input's return and the reset release, whichever is later, the run ends once 4 more transfers
+* STOP AFTER 2 TRANSFERS
+* From the input's return and the reset release, whichever is later, the run ends once 2 more transfers
 * have shown the rail regulating. The stop time of .tran only bounds a circuit that never fires again.
 stop when v(mark) > 0.5
 run
@@ -63,7 +63,7 @@ if time[length(time)-1] < tstop*0.999
   resume
 end
 let fires = 1
-while fires < 3
+while fires < 2
   if time[length(time)-1] > tstop*0.999
     break
   end

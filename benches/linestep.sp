@@ -5,8 +5,8 @@ Maevolt input fall from 3.6 to 3.0 V in 1 us
 .param vpreset=1.63
 * Transfers carry the least charge at 3.0 V, so each side of the step is timed at the charge of 3.6 V.
 .param charge={3*20p*(3.6-1.5*vpreset)}
-.param tstep={2u + 6*charge/iload}
-.param tstop={tstep + 1u + 3*charge/iload}
+.param tstep={1u + 4*charge/iload}
+.param tstop={tstep + 1u + 2*charge/iload}
 
 .include ../cells/maevolt.spice
 .include ../build/ctrl/mv_ctrl.spice

@@ -4,8 +4,8 @@ Maevolt load stepping between 10 and 200 uA
 .param vpreset=1.63
 .param tolscale=1
 .csparam tolscale={tolscale}
-.param tfirst=5u
-.param tstop=19.5u
+.param tfirst=2u
+.param tstop=6.4u
 .csparam tfirst={tfirst}
 
 .include ../cells/maevolt.spice
@@ -21,11 +21,12 @@ xdut vin 0 vout vref third maevolt
 Ethird third 0 vin 0 {third}
 
 * LOAD
-* Three steps up to 200 uA with 20 ns edges, 2 us each, and 4 us back at 10 uA between them. The
-* first 5 us at 10 uA settle the loop from the presets.
+* Three steps up to 200 uA with 20 ns edges, 0.6 us each, and 1.2 us back at 10 uA between them. The
+* first 2 us at 10 uA settle the loop from the presets. A recovery longer than a step fails, so the
+* short steps bound the 2 us row from the strict side.
 Vsense vout vload 0
-Iload vload 0 pwl(0 10u 5u 10u 5.02u 200u 7u 200u 7.02u 10u 11u 10u 11.02u 200u 13u 200u 13.02u 10u
-+ 17u 10u 17.02u 200u)
+Iload vload 0 pwl(0 10u 2u 10u 2.02u 200u 2.6u 200u 2.62u 10u 3.8u 10u 3.82u 200u 4.4u 200u 4.42u 10u
++ 5.6u 10u 5.62u 200u)
 
 * PRESETS
 .include preset.spice

@@ -51,6 +51,7 @@ Bswitch iswitch 0 v={cf_corner}*(ddt(v(vc1))+ddt(v(vc2)))*u({vdd/2}-v(xdut.g1))
 + i(VSSM)
 + v(iswitch)
 
+.option method=gear
 .tran 0.05n {tstop}
 
 * CHARGE PER TRANSFER

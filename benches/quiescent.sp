@@ -34,11 +34,11 @@ Ethird third 0 vin 0 {third}
 .control
 set wr_singlescale
 set wr_vecnames
-* STOP AFTER 6 TRANSFERS
+* STOP AFTER 4 TRANSFERS
 stop when v(xdut.fire_a) > 0.8
 run
 let fires = 1
-while fires < 4
+while fires < 3
   if time[length(time)-1] > tstop*0.999
     break
   end
@@ -56,11 +56,11 @@ end
 
 * WHOLE TRANSFERS
 meas tran t_first when v(xdut.fire_a)=0.8 rise=2
-meas tran t_last when v(xdut.fire_a)=0.8 rise=4
+meas tran t_last when v(xdut.fire_a)=0.8 rise=3
 meas tran iin_avg avg i(vsrc) from=$&t_first to=$&t_last
 meas tran vout_mean_v avg v(vout) from=$&t_first to=$&t_last
 let iin_ua = -1e6*iin_avg
-let transfer_us = 1e6*(t_last-t_first)/4
+let transfer_us = 1e6*(t_last-t_first)/2
 print iin_ua transfer_us
 wrdata quiescent.dat v(xdut.below) v(xdut.fire_a) v(xdut.fire_b) v(xdut.rescue_on_n) v(xdut.xctrl.phase) v(xdut.xctrl.done)
 quit

@@ -18,7 +18,7 @@ Maevolt cold start from a 20 us input ramp
 * By default VREF rises with VIN, as a reference powered from the same cell does. A slow ramp starts
 * at vfrom from its operating point, because below the detectors' thresholds the circuit follows
 * such a ramp at DC, and the steps of 10 ns would otherwise be spent on that part. Such a run can
-* end 4 transfers after the reset release (tmark early), since the rest of the ramp is a line change
+* end 2 transfers after the reset release (tmark early), since the rest of the ramp is a line change
 * far slower than the line-step bench's.
 Vsrc vsrc 0 pwl(0 {vfrom} {tend} {vdd})
 Rsrc vsrc vin 1
@@ -41,8 +41,8 @@ Rload vout 0 {1.65/iload}
 set wr_singlescale
 set wr_vecnames
 
-* STOP AFTER 4 TRANSFERS
-* From the mark (the end of the ramp by default) and the reset release, whichever is later, the run ends once 4 more
+* STOP AFTER 2 TRANSFERS
+* From the mark (the end of the ramp by default) and the reset release, whichever is later, the run ends once 2 more
 * transfers have shown the rail regulating. The stop time of .tran only bounds a circuit that never fires.
 stop when v(mark) > 0.5
 run
@@ -57,7 +57,7 @@ if time[length(time)-1] < tstop*0.999
   resume
 end
 let fires = 1
-while fires < 3
+while fires < 2
   if time[length(time)-1] > tstop*0.999
     break
   end

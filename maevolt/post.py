@@ -11,6 +11,8 @@ from . import measure
 LOGIC_LEVEL = 0.8  # half of the rail, for the controller's outputs and `below`
 WARMUP_TRANSFERS = 2
 MEASURED_TRANSFERS = 4  # each network twice
+QUIESCENT_TRANSFERS = 2  # one of each network, since at no load a transfer takes tens of us
+LINESTEP_TRANSFERS = 2  # a side of the input step
 
 
 def waveforms(bench, names, folder=None):
@@ -47,24 +49,33 @@ def transfer_window(fire_a, first, count):
 
 # BENCHES
 
-def regulation(bench="regulation"):
+def regulation(bench="regulation", measured=MEASURED_TRANSFERS):
     names = ["v(xdut.below)", "v(xdut.fire_a)", "v(xdut.fire_b)", "v(xdut.rescue_on_n)",
              "v(xdut.xctrl.phase)", "v(xdut.xctrl.done)"]
     wave = waveforms(bench, names)
     fire_a, fires = fire_edges(wave)
-    start, stop = transfer_window(fire_a, WARMUP_TRANSFERS + 1, MEASURED_TRANSFERS)
+    start, stop = transfer_window(fire_a, WARMUP_TRANSFERS + 1, measured)
     below = measure.crossings(wave["time"], wave["v(xdut.below)"], LOGIC_LEVEL)
-    worst, counts = measure.fires_per_crossing(below, fires, start, stop)
     rescue = measure.crossings(wave["time"], wave["v(xdut.rescue_on_n)"], supply() / 2, rising=False)
+    figures = {"rescue_activations": measure.count_in(rescue, start, stop)}
+
+    # CROSSINGS AND RE-ARM
+    # At heavy load the transfers run back to back and the window may hold no whole crossing or no
+    # release between fires. These figures are then left out, and a row that needs them gets no value.
+    if measure.within(below, start, stop).size >= 2:
+        worst, counts = measure.fires_per_crossing(below, fires, start, stop)
+        figures.update({"fires_per_crossing": worst, "crossings": len(counts)})
     toggles = measure.within(both_edges(wave["time"], wave["v(xdut.xctrl.phase)"]), start, stop)
     rearms = both_edges(wave["time"], wave["v(xdut.xctrl.done)"])
     releases = measure.crossings(wave["time"], wave["v(xdut.below)"], LOGIC_LEVEL, rising=False)
-    margins = measure.rearm_margins(toggles, rearms, releases)
+    try:
+        margins = measure.rearm_margins(toggles, rearms, releases)
+    except measure.MeasureError:
+        return figures
     worst_margin = min(margins, key=lambda item: item[2])
-    return {"fires_per_crossing": worst, "crossings": len(counts),
-            "rescue_activations": measure.count_in(rescue, start, stop),
-            "rearm_ns": worst_margin[0] * 1e9, "release_ns": worst_margin[1] * 1e9,
-            "rearm_margin_ns": worst_margin[2] * 1e9}
+    figures.update({"rearm_ns": worst_margin[0] * 1e9, "release_ns": worst_margin[1] * 1e9,
+                    "rearm_margin_ns": worst_margin[2] * 1e9})
+    return figures
 
 
 def loadstep():
@@ -97,7 +108,7 @@ def linestep():
     fire_a, _ = fire_edges(wave)
     before = fire_a[fire_a < falls[0]]
     after = fire_a[fire_a > falls[0]]
-    half = MEASURED_TRANSFERS // 2  # fires of network A bounding 4 transfers a side
+    half = LINESTEP_TRANSFERS // 2  # fires of network A bounding the transfers of each side
     if before.size < half + 1 or after.size < half + 1:
         raise measure.MeasureError("too few whole transfers on one side of the input step")
     mean_before = measure.mean_between(time, vout, before[-half - 1], before[-1])
@@ -169,7 +180,7 @@ def modechange():
 
 
 def quiescent():
-    return regulation("quiescent")
+    return regulation("quiescent", QUIESCENT_TRANSFERS)
 
 
 # CONTROLLER BENCH

@@ -15,10 +15,13 @@ HALVED = "tolscale=0.5"
 
 # BENCHES AND THEIR FIGURES
 # Each figure is compared as a count (equal), a voltage (within 1 mV) or a ratio (within 0.2 %).
+# The strap and the preset are set on every regulation run, so that the rows of the other mode fold
+# into the same single run.
 BENCHES = {
     "regulation": {
+        "bench": "regulation",
         "corner": "tt",
-        "at": ["iload=100u"],
+        "at": ["iload=100u", "third=0", "vpreset=1.63"],
         "waves": ["regulation.dat"],
         "counts": ["fires_per_crossing", "crossings", "rescue_activations"],
         "volts": ["vout_mean_v"],
@@ -26,7 +29,17 @@ BENCHES = {
     },
     # The first controller lost its state in this bench at ss_cold. The typical corner keeps the halved
     # run within 6 CPU minutes.
+    "regulation_third": {
+        "bench": "regulation",
+        "corner": "tt",
+        "at": ["iload=50u", "third=1", "vpreset=0.895"],
+        "waves": ["regulation.dat"],
+        "counts": ["fires_per_crossing", "crossings", "rescue_activations"],
+        "volts": ["vout_mean_v"],
+        "ratios": ["efficiency_pct", "transfer_us"],
+    },
     "loadstep": {
+        "bench": "loadstep",
         "corner": "tt",
         "at": [],
         "waves": ["loadstep.dat"],
@@ -39,9 +52,10 @@ VOLT_TOLERANCE = 1e-3
 RATIO_TOLERANCE = 2e-3
 
 
-def simulate(bench, folder, halved):
-    at = BENCHES[bench]["at"] + ([HALVED] if halved else [])
-    command = ["signoff", "sim", CONFIG, bench, "-j", "1", "--corner", BENCHES[bench]["corner"], "--samples", "0", "--out", str(folder)]
+def simulate(check, folder, halved):
+    at = BENCHES[check]["at"] + ([HALVED] if halved else [])
+    bench = BENCHES[check]["bench"]
+    command = ["signoff", "sim", CONFIG, bench, "-j", "1", "--corner", BENCHES[check]["corner"], "--samples", "0", "--out", str(folder)]
     for item in at:
         command += ["--at", item]
     # signoff exits with 1 when a row is missed, which a row judged at a corner other than its own always is
@@ -116,8 +130,8 @@ def main():
 
     failed = False
     for bench in BENCHES:
-        base_log = run_log(out / f"{bench}_default", bench)
-        half_log = run_log(out / f"{bench}_halved", bench)
+        base_log = run_log(out / f"{bench}_default", BENCHES[bench]["bench"])
+        half_log = run_log(out / f"{bench}_halved", BENCHES[bench]["bench"])
         rows, bench_failed = compare(bench, base_log, half_log)
         failed |= bench_failed
         print(f"{bench} at {BENCHES[bench]['corner']}: {base_log.parent} ({seconds[f'{bench}_default']:.0f} CPU s) against "

@@ -309,3 +309,14 @@ def test_brownout_that_falls_twice_fails(run_folder):
     write(run_folder, "brownout", wave)
     with pytest.raises(measure.MeasureError, match="fall once"):
         post.brownout()
+
+
+def test_regulation_back_to_back_leaves_out_the_crossing_figures(run_folder):
+    # below rises once at 0.5 us and stays high: every transfer runs back to back at 0.2 us
+    starts = np.arange(1, 21) * 0.2e-6
+    wave = regulation_wave(starts, [0.5e-6])
+    wave["v(xdut.below)"] = np.where(wave["time"] >= 0.5e-6, 1.65, 0.0)
+    write(run_folder, "regulation", wave)
+    figures = post.regulation()
+    assert "fires_per_crossing" not in figures and "rearm_margin_ns" not in figures
+    assert figures["rescue_activations"] == 0

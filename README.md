@@ -1,25 +1,29 @@
 # Maevolt
 
-Maevolt is a clockless 2/3 step-down switched-capacitor converter in SKY130, drawn at transistor level. It holds a 1.65 V always-on rail for a microcontroller at 0 to 200 uA from a 3.0 to 3.6 V cell.
+Maevolt is a clockless step-down switched-capacitor converter in SKY130, drawn at transistor level. From a 3.0 to 3.6 V cell it holds a 1.65 V always-on rail for a microcontroller at 0 to 200 uA in its 2/3 mode, and a 0.90 V rail in its 1/3 mode. The strap `third` selects the mode: tied to VSS the 2/3 mode, tied to VIN the 1/3 mode. The 1/3 mode is a first cut, shown at the typical corner.
 
-Two identical flying-capacitor networks rest in their series phase between the rail and ground. A continuous-time comparator watches the divided rail. While the rail is below 1.650 V the controller fires the networks in turn, each for one transfer pulse T_p, and disarms itself for the re-arm time T_r after every fire. There is no oscillator: at light load each crossing of the threshold fires exactly one transfer, and at heavy load the transfers run back to back at one per T_r. A second comparator at 1.584 V turns on a PMOS rescue switch from the input, limited to about 1 mA, which catches overload and brings the rail up from cold. The controller is held in reset until the rail first crosses 1.584 V. Both thresholds are set from a mismatch budget, kept in the note on thresholds under mismatch in doc/, since the comparators have no trim.
+Two identical flying-capacitor networks rest between the rail and ground, in series in the 2/3 mode and each across the rail in the 1/3 mode. A continuous-time comparator watches the rail. While the rail is below its fire threshold (1.650 V, or 0.900 V in the 1/3 mode) the controller fires the networks in turn, each for one transfer pulse T_p, and disarms itself for the re-arm time T_r after every fire. There is no oscillator: at light load each crossing of the threshold fires exactly one transfer, and at heavy load the transfers run back to back at one per T_r. A second comparator at the rescue threshold (1.584 V, or 0.855 V) turns on a PMOS rescue switch from the input, limited to about 1 mA, which catches overload and brings the rail up from cold. The controller is held in reset until the rail first crosses the rescue threshold. Both thresholds of both modes are set from one mismatch budget, kept in the note on thresholds under mismatch in doc/, since the comparators have no trim.
+
+In the 2/3 mode the comparators see the divided rail against VREF. In the 1/3 mode they see the rail itself against fractions of VREF from a string of 8.3 MOhm, and the controller, the fire comparator's output stage and the level shifters run from `vlogic`, which mv_logic_supply makes from VIN at 1.68 V. A mode latch copies the strap only while the converter is stopped, and a strap that differs from the latch stops the converter first.
 
 ## Block diagram
 
 ```
- VIN ─┬────────────┬──────────────┬─────────────────┬──────────────┐
-      │            │              │                 │              │
-   mv_bias ──ib──► mv_comparator  mv_rescue_       mv_network A/B  mv_rescue
-      │ bias_ok    (fire)         comparator        ▲ fire_a/_b    ▲ rescue_on_n
-      ▼              │ below        │ low_hv          │ run          │
-   mv_start ◄────────┼──────────────┘                 │              │
-      │ vin_ok, run, rescue_on_n, rst_n               │              │
-      ▼              ▼                                │              │
-   mv_ctrl (on VOUT) ─────────── fire_a, fire_b ──────┘              │
-                                                                     │
- VREF 1.20 V ──► both comparators (-) and mv_start                   │
- VOUT ──► mv_divider ──► tap_fire, tap_rescue ──► comparators (+)     │
- VOUT ◄── networks, rescue switch, mv_outcap (2 nF), the load ◄───────┘
+ VIN ─┬────────────┬───────────────┬────────────────┬───────────────┬─────────────┐
+      │            │               │                │               │             │
+   mv_bias ──ib──► mv_comparator   mv_rescue_       mv_network A/B  mv_rescue     mv_logic_supply
+      │ bias_ok    (fire)          comparator       ▲ fire_a/_b     ▲ rescue_on_n   │ vlogic
+      ▼              │ below         │ low_hv        │ run, mode     │               │
+   mv_start ◄────────┼───────────────┘               │               │               │
+      │ vin_ok, run, rescue_on_n, rst_n, mode        │               │               │
+      ▼              ▼                               │               │               │
+   mv_ctrl (on vlogic) ───────── fire_a, fire_b ─────┘               │               │
+                                                                     │               │
+ third ──► mv_start (mode latch) ──► mode ──► networks, mv_threshold_select, mv_logic_supply
+ VREF 1.20 V ──► mv_threshold_select ──► comparators (references), mv_start │
+ VOUT ──► mv_divider ──► taps ──► mv_threshold_select ──► comparators (sense)│
+ VOUT ◄── networks, rescue switch, mv_outcap (2 nF), the load ◄─────────────┘
+ vlogic = VOUT in the 2/3 mode, 1.68 V from VIN in the 1/3 mode
 ```
 
 ## Results
@@ -152,17 +156,27 @@ maevolt/model.py gives the rail's mean and ripple, the transfer rate and the eff
 
 | Cell | Supply | Content |
 |---|---|---|
-| mv_network | VIN, VOUT | level shifter, phase order, switch drivers, S1 to S7, two 20 pF flying capacitors; drawn in Magic by layout/mv_network.tcl and simulated extracted |
+| mv_network | VIN, vlogic, VOUT | level shifter, phase order of both modes as chains of interlocks, a driver for each switch, S1 to S10 with S5N and S6P, the S3 well switch, two 20 pF flying capacitors; drawn in Magic by layout/mv_network.tcl and simulated extracted |
 | mv_rescue | VIN | current-limited PMOS mirror output, about 1 mA |
-| mv_comparator | VIN, VOUT | fire comparator, PMOS input, with a copy of its output on VOUT, about 1.7 uA |
+| mv_comparator | VIN, vlogic | fire comparator, PMOS input, with a copy of its output on vlogic, about 1.7 uA |
 | mv_rescue_comparator | VIN | rescue comparator, PMOS input, output on VIN only, within 1.5 uA |
 | mv_divider | VOUT | 66 res_high_po units, taps at 48/66 and 50/66, MIM-compensated |
+| mv_threshold_select | VIN | the comparators' inputs by mode: taps against VREF, or the rail against 60/80 and 57/80 of VREF from an 8.3 MOhm string that draws 0.14 uA only in the 1/3 mode |
 | mv_bias | VIN | beta multiplier with res_high_po and start-up |
-| mv_start | VIN, VOUT | VIN and VREF detectors, settling delay, start latch, rescue enable, rst_n down-shifter |
+| mv_start | VIN, vlogic | VIN and VREF detectors, settling and RC start delays, mode latch, start latch, rescue enable, rst_n down-shifter |
+| mv_logic_supply | VIN, VOUT | vlogic from VIN through six native nfets whose gate is regulated against VREF, a 40 pF reservoir, and a switch to the rail in the 2/3 mode, 0.17 uA in the 1/3 mode |
 | mv_outcap | none | 2 nF of cap_mim_m3_1 |
-| mv_ctrl | VOUT | two self-timed latches, a gated ring and a lap counter, SystemVerilog synthesised to sky130_fd_sc_hd cells |
+| mv_ctrl | vlogic | two self-timed latches, a gated ring and a 2-bit lap count with a latch, SystemVerilog synthesised to sky130_fd_sc_hd cells |
 
-The top level `maevolt` (cells/maevolt.spice) has the ports vin, vss, vout and vref. Every bench feeds VREF through 10 kOhm.
+The top level `maevolt` (cells/maevolt.spice) has these ports. Every bench feeds VREF through 10 kOhm.
+
+| Port | Use |
+|---|---|
+| vin | input, 3.0 to 3.6 V |
+| vss | ground |
+| vout | the rail, 1.65 V in the 2/3 mode, 0.90 V in the 1/3 mode |
+| vref | reference, 1.20 V, at most 0.2 uA of DC load in either mode |
+| third | mode strap, tied to VSS for the 2/3 mode or to VIN for the 1/3 mode |
 
 ## Running
 
@@ -182,6 +196,9 @@ The project needs the sign-off command `signoff`, ngspice 45, Yosys, Icarus Veri
 | `make flow-png` | redraws doc/mv_ctrl_layout.png from that layout |
 | `make crossings` | runs each block's bench at six crossings of the specification's ranges, recorded in doc/crossings.md |
 | `make stepcheck` | reruns the regulation bench (100 uA) and the load-step bench at tt with halved step control and compares their figures |
+| `make comparator-idle` | the comparator bench and the whole circuit at rest at tt, ss_cold and ff_hot, for the comparator's idle current in both |
+| `make network-nomim` | the network bench on the extracted network less the metal4 coupling that Magic's rules add over each MIM unit |
+| `make brownout-full` | the whole brown-out from 3.3 V at tt and ss_cold, including the fall that the CI bench leaves out |
 | `make test` | the tests as CI runs them: pytest, then `signoff run` on each configuration in signoff/, then the open items |
 
 `.ci/run` installs what the tests use and calls `make test`.
