@@ -31,6 +31,9 @@ XMPS1 vlogic on vout vlogic sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 
 XMPS2 vlogic on vout vlogic sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMPS3 vlogic on vout vlogic sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMPS4 vlogic on vout vlogic sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Below about 0.9 V of rail the pfets are off, and the parked pass devices would lift vlogic to about
+* 0.5 V on their leakage, which leaves the controller half-powered. The nfet ties vlogic to the rail there.
+XMNS1 vlogic closed vout vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * RAIL DETECTOR
 * Runs only while pend is high. The divider puts rail_tap on VREF at 1.50 V on the rail.
