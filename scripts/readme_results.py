@@ -12,7 +12,9 @@ ROOT = Path(__file__).resolve().parent.parent
 WHOLE = "whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic"
 NETLISTS = {
     "regulation": WHOLE, "quiescent": WHOLE, "loadstep": WHOLE, "linestep": WHOLE, "startup": WHOLE,
-    "network": "network drawn and extracted",
+    "brownout": WHOLE, "modechange": WHOLE,
+    "network": "network drawn and extracted", "network_third": "network drawn and extracted",
+    "logic_supply": "schematic",
     "ctrl": "controller's kit cells extracted",
     "bias": "schematic", "comparator": "schematic", "rescue": "schematic", "start": "schematic",
     "thresholds": "schematic",

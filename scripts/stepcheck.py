@@ -15,29 +15,22 @@ HALVED = "tolscale=0.5"
 
 # BENCHES AND THEIR FIGURES
 # Each figure is compared as a count (equal), a voltage (within 1 mV) or a ratio (within 0.2 %).
+REGULATION = {
+    "bench": "regulation",
+    "corner": "tt",
+    "waves": ["regulation.dat"],
+    "counts": ["fires_per_crossing", "crossings", "rescue_activations"],
+    "volts": ["vout_mean_v"],
+    "ratios": ["efficiency_pct", "transfer_us"],
+}
+
 # The strap and the preset are set on every regulation run, so that the rows of the other mode fold
 # into the same single run.
 BENCHES = {
-    "regulation": {
-        "bench": "regulation",
-        "corner": "tt",
-        "at": ["iload=100u", "third=0", "vpreset=1.63"],
-        "waves": ["regulation.dat"],
-        "counts": ["fires_per_crossing", "crossings", "rescue_activations"],
-        "volts": ["vout_mean_v"],
-        "ratios": ["efficiency_pct", "transfer_us"],
-    },
+    "regulation": {**REGULATION, "at": ["iload=100u", "third=0", "vpreset=1.63"]},
+    "regulation_third": {**REGULATION, "at": ["iload=50u", "third=1", "vpreset=0.895"]},
     # The first controller lost its state in this bench at ss_cold. The typical corner keeps the halved
     # run within 6 CPU minutes.
-    "regulation_third": {
-        "bench": "regulation",
-        "corner": "tt",
-        "at": ["iload=50u", "third=1", "vpreset=0.895"],
-        "waves": ["regulation.dat"],
-        "counts": ["fires_per_crossing", "crossings", "rescue_activations"],
-        "volts": ["vout_mean_v"],
-        "ratios": ["efficiency_pct", "transfer_us"],
-    },
     "loadstep": {
         "bench": "loadstep",
         "corner": "tt",
