@@ -47,13 +47,13 @@ let vntol_value = 1e-6 * tolscale
 let chgtol_value = 1e-14 * tolscale
 option reltol=$&reltol_value abstol=$&abstol_value vntol=$&vntol_value chgtol=$&chgtol_value
 
-* STOP AFTER 6 TRANSFERS
-* The run ends at the 4th fire of network A, so its length is a count of transfers. The stop time of
+* STOP AFTER 4 TRANSFERS
+* The run ends at the 3rd fire of network A, so its length is a count of transfers. The stop time of
 * .tran only bounds a circuit that never fires.
 stop when v(xdut.fire_a) > 0.8
 run
 let fires = 1
-while fires < 4
+while fires < 3
   if time[length(time)-1] > tstop*0.999
     break
   end
@@ -70,9 +70,9 @@ while fires < 4
 end
 
 * WHOLE TRANSFERS
-* Network A starts every other transfer, so its 2nd and 4th fires bound transfers 3 to 6.
+* Network A starts every other transfer, so its 2nd and 3rd fires bound transfers 3 and 4.
 meas tran t_first when v(xdut.fire_a)=0.8 rise=2
-meas tran t_last when v(xdut.fire_a)=0.8 rise=4
+meas tran t_last when v(xdut.fire_a)=0.8 rise=3
 meas tran vout_mean_v avg v(vout) from=$&t_first to=$&t_last
 meas tran vout_max max v(vout) from=$&t_first to=$&t_last
 meas tran vout_min min v(vout) from=$&t_first to=$&t_last
@@ -80,7 +80,7 @@ let pin = -v(vin)*i(vsrc)
 meas tran pin_w avg pin from=$&t_first to=$&t_last
 let ripple_mv = 1000*(vout_max-vout_min)
 let efficiency_pct = 100*vout_mean_v*iload/pin_w
-let transfer_us = 1e6*(t_last-t_first)/4
+let transfer_us = 1e6*(t_last-t_first)/2
 print ripple_mv efficiency_pct transfer_us
 wrdata regulation.dat v(xdut.below) v(xdut.fire_a) v(xdut.fire_b) v(xdut.rescue_on_n) v(xdut.xctrl.phase) v(xdut.xctrl.done)
 quit

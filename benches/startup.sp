@@ -10,6 +10,8 @@ Maevolt cold start from a 20 us input ramp
 .param tend={tramp*(1-vfrom/vdd)}
 .param tstop={tend+40u}
 .param tmark={tend}
+* 10 mV inside the bottom of the mode's window
+.param vwin={third > 0.5 ? 0.86 : 1.59}
 
 .include ../cells/maevolt.spice
 .include ../build/ctrl/mv_ctrl.spice
@@ -35,6 +37,7 @@ Rload vout 0 {1.65/iload}
 .save v(vout) v(vin) v(mark) v(xdut.fire_a) v(xdut.fire_b) v(xdut.rst_n)
 .option klu method=gear
 .csparam tstop={tstop}
+.csparam vwin={vwin}
 .tran 1n {tstop} 0 10n
 
 .control
@@ -42,13 +45,19 @@ set wr_singlescale
 set wr_vecnames
 
 * STOP AFTER 2 TRANSFERS
-* From the mark (the end of the ramp by default) and the reset release, whichever is later, the run ends once 2 more
-* transfers have shown the rail regulating. The stop time of .tran only bounds a circuit that never fires.
+* From the mark (the end of the ramp by default), the reset release and the rail's entry into its window,
+* whichever is latest, the run ends once 2 more transfers have shown the rail regulating. The stop time of
+* .tran only bounds a circuit that never fires.
 stop when v(mark) > 0.5
 run
 delete all
 if v(xdut.rst_n)[length(time)-1] < 0.8
   stop when v(xdut.rst_n) > 0.8
+  resume
+  delete all
+end
+if v(vout)[length(time)-1] < vwin
+  stop when v(vout) > $&vwin
   resume
   delete all
 end

@@ -10,7 +10,7 @@ from . import measure
 
 LOGIC_LEVEL = 0.8  # half of the rail, for the controller's outputs and `below`
 WARMUP_TRANSFERS = 2
-MEASURED_TRANSFERS = 4  # each network twice
+MEASURED_TRANSFERS = 2  # one of each network
 QUIESCENT_TRANSFERS = 2  # one of each network, since at no load a transfer takes tens of us
 LINESTEP_TRANSFERS = 2  # a side of the input step
 

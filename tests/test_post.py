@@ -48,7 +48,7 @@ def test_regulation_counts_one_fire_per_crossing(run_folder):
     write(run_folder, "regulation", regulation_wave(starts + 60e-9, starts))
     figures = post.regulation()
     assert figures["fires_per_crossing"] == 1
-    assert figures["crossings"] == 3
+    assert figures["crossings"] == 1
     assert figures["rescue_activations"] == 0
     # below rises 60 ns ahead of each fire and falls 40 ns after it; the done latch re-arms 60 ns after it
     assert figures["release_ns"] == pytest.approx(40.0, abs=6)
@@ -60,13 +60,13 @@ def test_regulation_finds_a_double_fire_and_a_rescue(run_folder):
     starts = np.arange(1, 31) * 1e-6
     fires = sorted([*(starts + 60e-9), 4.2e-6])
     write(run_folder, "regulation", regulation_wave(fires, starts, rescue_starts=[3.5e-6]))
-    figures = post.regulation()
+    figures = post.regulation(measured=4)
     assert figures["fires_per_crossing"] == 2
     assert figures["rescue_activations"] == 1
 
 
 def test_regulation_run_too_short_fails(run_folder):
-    starts = np.arange(1, 7) * 1e-6
+    starts = np.arange(1, 5) * 1e-6
     write(run_folder, "regulation", regulation_wave(starts + 60e-9, starts))
     with pytest.raises(measure.MeasureError, match="never came"):
         post.regulation()
