@@ -123,7 +123,7 @@ network-nomim: layout
 	signoff sim build/records/nomim/nomim.toml network --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/records/nomim/runs
 
 # The whole brown-out, with the fall that the CI bench leaves out because the starved converter fires
-# back to back through it (about 7 CPU-minutes at tt).
+# back to back through it (about 15 CPU-minutes a run).
 brownout-full: rtl layout
 	mkdir -p build/records
 	printf 'include = "signoff/maevolt.toml"\n\n[[bench]]\nname = "brownout_full"\ndeck = "benches/brownout_full.sp"\npost = "python3 -m maevolt.post brownout"\n' > build/records/brownout_full.toml

@@ -209,7 +209,8 @@ with the row or run that now covers each one.
      - blocker
      - The 1/3 rows run at tt only in this cut, whole-circuit benches measure 4 transfers after 4 of
        warm-up, and the brown-out's fall is a make target (README, CPU time).
-     - The CPU-minutes that .ci/run prints, and the table of run times in the README.
+     - The CPU-minutes that .ci/run prints: 144.3 in the clean-clone run at 3f008a6, after the first
+       run with the mode took 240.4 (README, CPU time).
    * - DR20
      - An nfet_g5v0d10v5 follower cannot make `vlogic` at ss_cold, where its threshold with body effect
        is about 1.45 V.
@@ -264,7 +265,14 @@ landed design.
      - The bench's rail source has an explicit dc value for its supply sweeps, the transfer source is
        enabled by a source of its own in place of `time`, and the tail current comes from mv_bias.
      - The comparator bench at every corner, and ``make comparator-idle``, which sets its idle current
-       beside a whole-circuit run at rest. See the failure note on the comparator bench.
+       beside a whole-circuit run at rest: 1.593, 1.061 and 2.624 uA on the bench against 1.597, 1.063
+       and 2.637 uA in the whole circuit at tt, ss_cold and ff_hot (build/records/idle, after the CI run
+       at 3f008a6). The logs of every run of that CI run were searched for the fallback. Every run found
+       its operating point by gmin or source stepping except the start-up bench's slow-ramp case at
+       ss_cold, which starts at its operating point with the input at 2.3 V and still falls back to a
+       transient operating point. signoff/pending lists it. In the first CI run with the 1/3 mode it had
+       also needed source stepping at ff_hot, which an nfet beside the logic supply's switch mended (see
+       the failure note on vlogic under a low rail).
    * - DR26
      - vin_ok rose about 13.9 us after VIN had reached its final value at ss_cold, and the rail entered
        its window at 40.3 us of 50.
@@ -292,4 +300,5 @@ landed design.
      - major
      - No change to the design. The case became rows of our own.
      - Rows ``brownout_peak``, ``brownout_fires`` and ``brownout_recovery`` at tt and ss_cold (the
-       return from the hold) and ``make brownout-full`` (the whole case).
+       return from the hold), and ``make brownout-full`` (the whole case: lowest rail 0.353 and
+       0.423 V, back in the window 0.34 and 7.13 us after the input's return, README).

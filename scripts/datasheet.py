@@ -24,8 +24,9 @@ CORNERS = ["tt", "ss_cold", "ff_hot"]
 PORTS = [
     ("vin", "supply", "input cell, 3.0 to 3.6 V"),
     ("vss", "ground", ""),
-    ("vout", "output", "the 1.65 V rail, 0 to 200 uA, with its 2 nF reservoir inside"),
-    ("vref", "input", "1.20 V reference, fed through 10 kOhm in every bench"),
+    ("vout", "output", "the rail, 1.65 V (2/3 mode) or 0.90 V (1/3 mode), 0 to 200 uA, with its 2 nF reservoir inside"),
+    ("vref", "input", "1.20 V reference, fed through 10 kOhm in every bench, at most 0.2 uA of DC load"),
+    ("third", "input", "mode strap: VSS for the 2/3 mode, VIN for the 1/3 mode"),
 ]
 
 CONDITIONS = [
@@ -125,10 +126,11 @@ def document(folder, name, made):
     total = parts[-1][1]
 
     lines = ["# Maevolt datasheet", "",
-             "Maevolt is a clockless 2/3 step-down switched-capacitor converter in SKY130 that holds a 1.65 V always-on "
-             "rail at 0 to 200 uA from a 3.0 to 3.6 V cell. A comparator on the divided rail fires two interleaved "
-             "flying-capacitor networks in turn, with no oscillator, and a current-limited PMOS rescue switch catches "
-             "overload and starts the rail from cold.", "",
+             "Maevolt is a clockless step-down switched-capacitor converter in SKY130 that holds a 1.65 V always-on "
+             "rail at 0 to 200 uA from a 3.0 to 3.6 V cell in its 2/3 mode, and a 0.90 V rail in its 1/3 mode, which "
+             "the strap third selects. A comparator on the rail fires two interleaved flying-capacitor networks in "
+             "turn, with no oscillator, and a current-limited PMOS rescue switch catches overload and starts the rail "
+             "from cold. The 1/3 mode is a first cut, with its rows at the typical corner.", "",
              f"Every figure below comes from one run, the {name}: `signoff run` of signoff/maevolt.toml "
              f"(verdict {verdict(folder / 'maevolt')}) and of signoff/mv_network.toml (verdict {verdict(folder / 'mv_network')}). "
              "This file and its plots were written by scripts/datasheet.py from that run's spec/table.md, spec/values.csv, "

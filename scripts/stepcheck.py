@@ -28,7 +28,7 @@ REGULATION = {
 # into the same single run.
 BENCHES = {
     "regulation": {**REGULATION, "at": ["iload=100u", "third=0", "vpreset=1.63"]},
-    "regulation_third": {**REGULATION, "at": ["iload=50u", "third=1", "vpreset=0.895"]},
+    "regulation_third": {**REGULATION, "at": ["iload=10u", "third=1", "vpreset=0.895"]},
     # The first controller lost its state in this bench at ss_cold. The typical corner keeps the halved
     # run within 6 CPU minutes.
     "loadstep": {

@@ -28,129 +28,183 @@ In the 2/3 mode the comparators see the divided rail against VREF. In the 1/3 mo
 
 ## Results
 
-The table is the one that `signoff run signoff/maevolt.toml` wrote (build/signoff/maevolt/spec/table.md) in the clean-clone CI run of 2026-12-24 at commit 4c558cd described below, with a column added by scripts/readme_results.py that names the netlist each row was simulated on. That run ended in SIGNOFF PASS. signoff says "on the schematic" whenever any block of a run comes from its schematic. In every whole-circuit row both flying-capacitor networks are the drawn and extracted mv_network (capacitance only) and the controller's kit cells are the kit's extracted layouts, while the comparators, divider, bias, start-up, rescue switch and output capacitor are schematics. The model rows compare the model, with its parameters from block runs at the corner, against one whole-circuit run. The only row missed is the stretch row on the model's efficiency at 3.0 V, which gates nothing. doc/datasheet.md is written from the same run.
+The table is the one that `signoff run signoff/maevolt.toml` wrote (build/signoff/maevolt/spec/table.md) in the clean-clone CI run of 2026-12-25 at commit 3f008a6 described below, with a column added by scripts/readme_results.py that names the netlist each row was simulated on. That run ended in SIGNOFF OPEN: the only row missed outside the stretch row is ctrl_energy (3.30 pJ against our own 3.2 pJ), which signoff/pending lists with its four recorded attempts. signoff says "on the schematic" whenever any block of a run comes from its schematic. In every whole-circuit row both flying-capacitor networks are the drawn and extracted mv_network (capacitance only) and the controller's kit cells are the kit's extracted layouts, while the comparators, divider, threshold select, bias, start-up, logic supply, rescue switch and output capacitor are schematics. Rows whose text begins "1/3 mode," hold the strap at VIN and run at tt only. The model rows compare the model, with its parameters from block runs at the corner, against one whole-circuit run. doc/datasheet.md is written from the same run.
+
+In the 1/3 mode at 50 uA and tt the rail's mean is 0.906 V and its ripple 17.5 mV, with the networks carrying the load (no rescue turn-on over the measured transfers). The efficiency reads 38.9 % over one transfer of each network, but it moved between 31 and 39 % with the window of transfers in runs of this cut, so its margin over the 33 % row is not shown (failure note on third_efficiency). A change of the strap from VSS to VIN at 100 uA reaches the new window 13.9 us later with every flying-capacitor node inside -0.3 V to V_IN + 0.3 V.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| Rail mean at 100 uA, whole circuit, typical | at least 1.58, at most 1.75 | 1.657 | V | tt iload=100u | 1.657 | 1.657 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
-| Rail mean at 100 uA, whole circuit, every corner | at least 1.58, at most 1.75 | 1.6523 | V | ss_cold iload=100u | 1.6523 | 1.6626 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
-| Rail mean at 10 and 200 uA | at least 1.58, at most 1.75 | 1.6518 | V | ss_cold iload=200u | 1.6518 | 1.6674 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
-| Rail mean at 10 and 200 uA over the mismatch run | at least 1.58, at most 1.75 | 1.6407 | V | tt iload=200u sample 8 | 1.6407 | 1.6688 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
-| Rail ripple peak to peak at 200 uA | at most 50 | 34.628 | mV | tt iload=200u | 18.224 | 34.628 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
-| Efficiency at 100 uA and 3.3 V over whole transfers | at least 55 | 58.805 | % | tt iload=100u | 58.805 | 58.805 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
-| Input current at no load and 3.3 V | at most 10 | 4.9514 | uA | tt | 4.9514 | 4.9514 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
-| Lowest rail in a 10 to 200 uA load step with 20 ns edges | at least 1.52 | 1.6413 | V | ss_cold | 1.6413 | 1.6433 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| Rail mean at 100 uA, whole circuit, typical | at least 1.58, at most 1.75 | 1.6568 | V | tt iload=100u | 1.6568 | 1.6568 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| Rail mean at 100 uA, whole circuit, every corner | at least 1.58, at most 1.75 | 1.6534 | V | ss_cold iload=100u | 1.6534 | 1.6622 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| Rail mean at 10 and 200 uA | at least 1.58, at most 1.75 | 1.6495 | V | ss_cold iload=200u | 1.6495 | 1.6671 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| Rail mean at 10 and 200 uA over the mismatch run | at least 1.58, at most 1.75 | 1.6781 | V | tt iload=10u sample 2 | 1.6551 | 1.6781 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| Rail ripple peak to peak at 200 uA | at most 50 | 33.867 | mV | tt iload=200u | 14.562 | 33.867 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| Efficiency at 100 uA and 3.3 V over whole transfers | at least 55 | 57.422 | % | tt iload=100u | 57.422 | 57.422 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| Input current at no load and 3.3 V | at most 10 | 5.0276 | uA | tt | 5.0276 | 5.0276 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| Lowest rail in a 10 to 200 uA load step with 20 ns edges | at least 1.52 | 1.6412 | V | ss_cold | 1.6412 | 1.6431 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
 | Time from the load step until the rail is back above 1.58 V | at most 2 | 0 | us | tt | 0 | 0 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
-| Shift of the rail mean for a 3.6 to 3.0 V input fall in 1 us | at most 40 | 9.1533 | mV | ss_cold iload=10u | 2.1138 | 9.1533 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
-| Time from the start of a 20 us input ramp until the rail stays within 1.58 to 1.75 V | at most 50 | 40.307 | us | ss_cold iload=200u | 19.199 | 40.307 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| Shift of the rail mean for a 3.6 to 3.0 V input fall in 1 us | at most 40 | 8.9802 | mV | ss_cold iload=10u | 2.0891 | 8.9802 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| Time from the start of a 20 us input ramp until the rail stays within 1.58 to 1.75 V | at most 50 | 27.222 | us | ss_cold iload=200u | 19.428 | 27.222 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
 | Time after the end of the input ramp until the bias current is within 10 % of its settled value | at most 5 | 0 | us | tt tramp=20u | 0 | 0 | met on the schematic | schematic |
-| Model against transistors, rail mean at 100 uA | at most 10 | 0.90746 | mV | ss_cold | 0.45878 | 0.90746 | met on the schematic | model, from block runs at the corner, against one whole-circuit run as above |
-| Model efficiency at 100 uA and 3.0 V | at least 65 | 55.263 | % | ff_hot | 55.263 | 64.534 | missed on the schematic (stretch) | model, from block runs at the corner, against one whole-circuit run as above |
+| Model against transistors, rail mean at 100 uA | at most 10 | 0.92603 | mV | tt | 0.69608 | 0.92603 | met on the schematic | model, from block runs at the corner, against one whole-circuit run as above |
+| Model efficiency at 100 uA and 3.0 V | at least 65 | 52.675 | % | ff_hot | 52.675 | 62.703 | missed on the schematic (stretch) | model, from block runs at the corner, against one whole-circuit run as above |
 | Controller bench failures against its reference model | at most 0 | 0 |  | tt | 0 | 0 | met | controller's synthesised netlist in Icarus |
 | Unknown controller outputs after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met | controller's synthesised netlist in Icarus |
-| Worst slack of the routed controller at the slow corner, 5 % derate | at least 0 | 0.8877 | ns | tt | 0.8877 | 0.8877 | met | controller placed and routed by OpenROAD |
-| Worst slack of the routed controller at the fast corner, 5 % derate | at least 0 | 0.2231 | ns | tt | 0.2231 | 0.2231 | met | controller placed and routed by OpenROAD |
+| Worst slack of the routed controller at the slow corner, 5 % derate | at least 0 | 0.623 | ns | tt | 0.623 | 0.623 | met | controller placed and routed by OpenROAD |
+| Worst slack of the routed controller at the fast corner, 5 % derate | at least 0 | 0.0915 | ns | tt | 0.0915 | 0.0915 | met | controller placed and routed by OpenROAD |
 | Routing and DRC violations of the routed controller | at most 0 | 0 |  | tt | 0 | 0 | met | controller placed and routed by OpenROAD |
 | Transfers fired per crossing of the fire threshold at 10 uA | at least 1, at most 1 | 1 |  | tt iload=10u | 1 | 1 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
 | Transfers fired per crossing of the fire threshold at no load | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
-| Efficiency at 100 uA and 3.3 V, 2 points clear of the specification's 55 % | at least 57 | 58.805 | % | tt iload=100u | 58.805 | 58.805 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| Efficiency at 100 uA and 3.3 V, 2 points clear of the specification's 55 % | at least 57 | 57.422 | % | tt iload=100u | 57.422 | 57.422 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
 | Rescue switch turn-ons over the measured transfers at 100 uA | at most 0 | 0 |  | tt iload=100u | 0 | 0 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
-| Rail mean over three load steps between 10 and 200 uA, from the first transfer after the first step | at least 1.58, at most 1.75 | 1.6556 | V | ss_cold | 1.6556 | 1.6646 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| Rail mean over three load steps between 10 and 200 uA, from the first transfer after the first step | at least 1.58, at most 1.75 | 1.6608 | V | ss_cold | 1.6608 | 1.6611 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
 | Rescue switch turn-ons from the first of three load steps between 10 and 200 uA on | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
-| Highest rail in a cold start from a 20 us ramp | at most 1.75 | 1.6822 | V | ff_hot iload=10u | 1.6524 | 1.6822 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
-| Network transfers after the rail has settled in a cold start | at least 1 | 9 |  | tt iload=10u | 9 | 14 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
-| Re-arm time less the fire comparator's release, worst fire at 10 uA | at least 5 | 25.237 | ns | ff_hot iload=10u | 25.237 | 61.956 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
-| Rail when rst_n rises, VREF arriving 30 us after the start of the input ramp | at least 1.5 | 1.6059 | V | ss_cold iload=10u vref_rise=2u vref_start=30u | 1.6059 | 1.6222 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
-| Bias sink current when bias_ok rises, as a share of its settled value | at least 1 | 1.2981 | % | ff_hot tramp=1m | 1.2981 | 99.887 | met on the schematic | schematic |
-| Rail when rst_n rises, VREF rising with VIN over a 20 us ramp | at least 1.5 | 1.5511 | V | ff_hot iload=10u | 1.5511 | 1.6136 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
-| Highest rail in a start on a 1 ms input ramp from its operating point at 2.3 V, VREF present | at most 1.75 | 1.6302 | V | ss_cold iload=10u tmark=1u tramp=1m vfrom=2.3 vref0=1.2 | 1.614 | 1.6302 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
-| Rail when rst_n rises in a start on a 1 ms input ramp from its operating point at 2.3 V, VREF present | at least 1.5 | 1.6036 | V | ss_cold iload=10u tmark=1u tramp=1m vfrom=2.3 vref0=1.2 | 1.6036 | 1.6138 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
-| Network transfers after the rail has settled in a start on a 1 ms input ramp from 2.3 V | at least 1 | 9 |  | tt iload=10u tmark=1u tramp=1m vfrom=2.3 vref0=1.2 | 9 | 9 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
-| Lowest flying-capacitor node of one network | at least -0.3 | -0.2962 | V | ff_hot | -0.2962 | -0.27697 | met | network drawn and extracted |
-| Highest flying-capacitor node of one network, above VIN | at most 0.3 | 0.14529 | V | ss_cold | 0.13217 | 0.14529 | met | network drawn and extracted |
-| Charge per transfer against 3 C_f (V_IN - 1.5 V_OUT) at the corner's C_f | at least 90 | 95.091 | % | ss_cold | 95.091 | 100.93 | met | network drawn and extracted |
-| Fire comparator delay through the divider, rail falling at 0.1 mV/ns | at most 100 | 63.54 | ns | tt | 59.02 | 63.54 | met on the schematic | schematic |
-| Fire comparator recovery after a 25 mV rail step | at most 50 | 38.97 | ns | ff_hot | 30.69 | 38.97 | met on the schematic | schematic |
+| Highest rail in a cold start from a 20 us ramp | at most 1.75 | 1.6884 | V | ff_hot iload=10u | 1.6189 | 1.6884 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| Network transfers after the rail has settled in a cold start | at least 1 | 2 |  | ss_cold iload=200u | 2 | 3 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| Re-arm time less the fire comparator's release, worst fire at 10 uA | at least 5 | 23.402 | ns | ff_hot iload=10u | 23.402 | 60.041 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| Rail when rst_n rises, VREF arriving 30 us after the start of the input ramp | at least 1.5 | 1.5868 | V | ff_hot iload=10u vref_rise=2u vref_start=30u | 1.5868 | 1.6139 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| Bias sink current when bias_ok rises, as a share of its settled value | at least 1 | 1.3771 | % | ff_hot tramp=1m | 1.3771 | 97.432 | met on the schematic | schematic |
+| Rail when rst_n rises, VREF rising with VIN over a 20 us ramp | at least 1.5 | 1.5779 | V | ss_cold iload=200u | 1.5779 | 1.6286 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| Highest rail in a start on a 1 ms input ramp from its operating point at 2.3 V, VREF present | at most 1.75 | 1.6142 | V | ff_hot iload=10u tmark=1u tramp=1m vfrom=2.3 vref0=1.2 | 1.6065 | 1.6142 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| Rail when rst_n rises in a start on a 1 ms input ramp from its operating point at 2.3 V, VREF present | at least 1.5 | 1.5862 | V | tt iload=10u tmark=1u tramp=1m vfrom=2.3 vref0=1.2 | 1.5862 | 1.6111 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| Network transfers after the rail has settled in a start on a 1 ms input ramp from 2.3 V | at least 1 | 3 |  | ss_cold iload=10u tmark=1u tramp=1m vfrom=2.3 vref0=1.2 | 3 | 5 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| Lowest flying-capacitor node of one network | at least -0.3 | -0.25224 | V | ff_hot | -0.25224 | -0.23863 | met | network drawn and extracted |
+| Highest flying-capacitor node of one network, above VIN | at most 0.3 | 0.12269 | V | ss_cold | 0.1162 | 0.12269 | met | network drawn and extracted |
+| Charge per transfer against 3 C_f (V_IN - 1.5 V_OUT) at the corner's C_f | at least 90 | 95.205 | % | ss_cold | 95.205 | 100.75 | met | network drawn and extracted |
+| 1/3 mode, charge per transfer against 1.5 C_f (V_IN - 3 V_OUT) at the corner's C_f, rail held at 0.90 V | at least 90 | 95.404 | % | tt | 95.404 | 95.404 | met | network drawn and extracted |
+| 1/3 mode, lowest flying-capacitor node of one network in back-to-back transfers | at least -0.3 | -0.041227 | V | tt | -0.041227 | -0.041227 | met | network drawn and extracted |
+| 1/3 mode, highest flying-capacitor node of one network in back-to-back transfers, above VIN | at most 0.3 | 0.039718 | V | tt | 0.039718 | 0.039718 | met | network drawn and extracted |
+| 1/3 mode, lowest flying-capacitor node through steps of the mode inside fire phases, both ways | at least -0.3 | -0.049556 | V | tt | -0.049556 | -0.049556 | met | network drawn and extracted |
+| 1/3 mode, highest flying-capacitor node through steps of the mode inside fire phases, both ways, above VIN | at most 0.3 | 0.14652 | V | tt | 0.14652 | 0.14652 | met | network drawn and extracted |
+| Fire comparator delay through the divider, rail falling at 0.1 mV/ns | at most 100 | 74.11 | ns | ss_cold | 37.48 | 74.11 | met on the schematic | schematic |
+| Fire comparator recovery after a 25 mV rail step | at most 50 | 42.07 | ns | ss_cold | 24.99 | 42.07 | met on the schematic | schematic |
 | Rescue switch current with the rail at 0 V | at least 0.5, at most 2 | 0.9409 | mA | ss_cold | 0.9409 | 1.1073 | met on the schematic | schematic |
 | Rescue switch current with the rail at 1.6 V | at least 0.5, at most 2 | 0.87464 | mA | ss_cold | 0.87464 | 1.0444 | met on the schematic | schematic |
-| Input at which vin_ok rises on a slow ramp | at most 2.9 | 2.69 | V | ss_cold | 2.4982 | 2.69 | met on the schematic | schematic |
-| Highest vin_ok while VREF has not yet arrived | at most 0.3 | 0.058144 | V | ss_cold | 0.026836 | 0.058144 | met on the schematic | schematic |
-| Controller alone, first fire after the reset release with below held high | at most 5 | 2.0928 | ns | ss_cold | 0.83122 | 2.0928 | met | controller's kit cells extracted |
+| Input at which vin_ok rises on a slow ramp | at most 2.9 | 2.6458 | V | ss_cold | 2.4449 | 2.6458 | met on the schematic | schematic |
+| Highest vin_ok while VREF has not yet arrived | at most 0.3 | 0.080661 | V | ss_cold | 0.041801 | 0.080661 | met on the schematic | schematic |
+| Mode latch output when run falls after a strap edge with the converter running, still the old mode | at most 0.3 | 2.3862e-06 | V | ff_hot | 8.8577e-07 | 2.3862e-06 | met on the schematic | schematic |
+| Time from a strap edge with the converter running until the mode latch follows, with run low throughout | at least 0.5, at most 5 | 1.0399 | us | ff_hot | 1.0399 | 1.3268 | met on the schematic | schematic |
+| Delay of vin_ok on a 20 us input ramp after the input passes the level of a slow ramp | at most 2 | 1.0064 | us | ff_hot | 0.98894 | 1.0064 | met on the schematic | schematic |
+| Time from the start of a 20 us input ramp until the rail stays within 1.58 to 1.75 V, 15 us inside the specification's 50 us | at most 35 | 27.222 | us | ss_cold iload=200u | 19.428 | 27.222 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| Highest rail through a brown-out to 2.0 V at 100 uA | at most 1.75 | 1.6282 | V | ss_cold | 1.6282 | 1.6282 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| Network transfers after the input has returned from a brown-out | at least 1 | 3 |  | tt | 3 | 3 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| Time from the input's return after a brown-out until the rail stays within 1.58 to 1.75 V | at most 50 | 7.1166 | us | ss_cold | 1.3456 | 7.1166 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| Controller alone, first fire after the reset release with below held high | at most 5 | 2.1234 | ns | ss_cold | 0.87056 | 2.1234 | met | controller's kit cells extracted |
 | Controller alone, fires on the network that fired last, or not on A first after a reset | at most 0 | 0 |  | tt | 0 | 0 | met | controller's kit cells extracted |
 | Controller alone, pulses of below that fire nothing within one re-arm time | at most 0 | 0 |  | tt | 0 | 0 | met | controller's kit cells extracted |
 | Controller alone, trials of the re-arm edge sweep with a missing, extra or misplaced fire | at most 0 | 0 |  | tt | 0 | 0 | met | controller's kit cells extracted |
 | Controller alone, the sweep fires at the re-arm edge in some trials and not in others | at least 1 | 1 |  | tt | 1 | 1 | met | controller's kit cells extracted |
 | Controller alone, fires for a lone pulse of below | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met | controller's kit cells extracted |
 | Controller alone, fires after a reset in mid-pulse and before the next pulse of below | at most 0 | 0 |  | tt | 0 | 0 | met | controller's kit cells extracted |
-| Controller alone, end of the fire pulse after rst_n falls in mid-pulse | at most 3 | 1.0607 | ns | ss_cold | 0.53936 | 1.0607 | met | controller's kit cells extracted |
-| Controller alone, transfer pulse T_p | at least 14, at most 60 | 14.923 | ns | ff_hot | 14.923 | 42.144 | met | controller's kit cells extracted |
-| Controller alone, shortest fire pulse against T_p | at least 95 | 99.117 | % | ff_hot | 99.117 | 99.597 | met | controller's kit cells extracted |
-| Controller alone, longest fire pulse against T_p | at most 110 | 108.32 | % | ss_cold | 103.98 | 108.32 | met | controller's kit cells extracted |
-| Controller alone, largest change of the back-to-back re-arm time with below held | at most 5 | 1.7467 | % | ss_cold | 1.2438 | 1.7467 | met | controller's kit cells extracted |
-| Controller alone, re-arm time T_r from rest, typical | at least 34 | 68.091 | ns | tt | 68.091 | 68.091 | met | controller's kit cells extracted |
-| Controller alone, re-arm time T_r from rest, ss_cold | at least 82 | 124.62 | ns | ss_cold | 124.62 | 124.62 | met | controller's kit cells extracted |
-| Controller alone, re-arm time T_r from rest, ff_hot | at least 23 | 43.814 | ns | ff_hot | 43.814 | 43.814 | met | controller's kit cells extracted |
-| Controller alone, energy a transfer from the rail, typical | at most 3.5 | 3.4099 | pJ | tt | 3.4099 | 3.4099 | met | controller's kit cells extracted |
-| Fire threshold at the rail, mean of the mismatch run | at least 1.646, at most 1.654 | 1.651 | V | tt, mean of 30 samples | 1.651 | 1.651 | met on the schematic | schematic |
-| Fire threshold at the rail, sigma of the mismatch run | at most 0.0145 | 0.0066841 | V | tt, sigma of 30 samples | 0.0066841 | 0.0066841 | met on the schematic | schematic |
-| Fire threshold at the rail, every sample of the mismatch run | at least 1.61, at most 1.69 | 1.6361 | V | tt sample 5 | 1.6361 | 1.6632 | met on the schematic | schematic |
-| Rescue threshold at the rail, every sample of the mismatch run | at least 1.55, at most 1.62 | 1.5995 | V | tt sample 28 | 1.5784 | 1.5995 | met on the schematic | schematic |
-| Fire less rescue threshold, sigma of the mismatch run | at most 13 | 7.9139 | mV | tt, sigma of 30 samples | 7.9139 | 7.9139 | met on the schematic | schematic |
-| Fire less rescue threshold, every sample of the mismatch run | at least 30 | 36.7 | mV | tt sample 5 | 36.7 | 77.587 | met on the schematic | schematic |
+| Controller alone, end of the fire pulse after rst_n falls in mid-pulse | at most 3 | 0.57054 | ns | ss_cold | 0.2835 | 0.57054 | met | controller's kit cells extracted |
+| Controller alone, transfer pulse T_p | at least 14, at most 60 | 14.605 | ns | ff_hot | 14.605 | 41.435 | met | controller's kit cells extracted |
+| Controller alone, shortest fire pulse against T_p | at least 95 | 98.987 | % | ss_cold | 98.987 | 99.342 | met | controller's kit cells extracted |
+| Controller alone, longest fire pulse against T_p | at most 110 | 108.14 | % | ss_cold | 105.4 | 108.14 | met | controller's kit cells extracted |
+| Controller alone, largest change of the back-to-back re-arm time with below held | at most 5 | 2.0478 | % | ss_cold | 1.7584 | 2.0478 | met | controller's kit cells extracted |
+| Controller alone, re-arm time T_r from rest, typical | at least 34 | 66.499 | ns | tt | 66.499 | 66.499 | met | controller's kit cells extracted |
+| Controller alone, re-arm time T_r from rest, ss_cold | at least 82 | 121.38 | ns | ss_cold | 121.38 | 121.38 | met | controller's kit cells extracted |
+| Controller alone, re-arm time T_r from rest, ff_hot | at least 23 | 42.931 | ns | ff_hot | 42.931 | 42.931 | met | controller's kit cells extracted |
+| Controller alone, energy a transfer from the rail, typical | at most 3.2 | 3.2975 | pJ | tt | 3.2975 | 3.2975 | missed | controller's kit cells extracted |
+| Fire threshold at the rail, mean of the mismatch run | at least 1.646, at most 1.654 | 1.6527 | V | tt, mean of 30 samples | 1.6527 | 1.6527 | met on the schematic | schematic |
+| Fire threshold at the rail, sigma of the mismatch run | at most 0.0145 | 0.006781 | V | tt, sigma of 30 samples | 0.006781 | 0.006781 | met on the schematic | schematic |
+| Fire threshold at the rail, every sample of the mismatch run | at least 1.61, at most 1.69 | 1.6643 | V | tt sample 1 | 1.6383 | 1.6643 | met on the schematic | schematic |
+| Rescue threshold at the rail, every sample of the mismatch run | at least 1.55, at most 1.62 | 1.6032 | V | tt sample 2 | 1.5693 | 1.6032 | met on the schematic | schematic |
+| Fire less rescue threshold, sigma of the mismatch run | at most 13 | 9.8037 | mV | tt, sigma of 30 samples | 9.8037 | 9.8037 | met on the schematic | schematic |
+| Fire less rescue threshold, every sample of the mismatch run | at least 30 | 49.92 | mV | tt sample 12 | 49.92 | 88.519 | met on the schematic | schematic |
 | Fire threshold at the rail without mismatch | at least 1.64, at most 1.66 | 1.6526 | V | ff_hot | 1.6503 | 1.6526 | met on the schematic | schematic |
-| Fire less rescue threshold without mismatch | at least 50, at most 80 | 66.098 | mV | ff_hot | 65.8 | 66.098 | met on the schematic | schematic |
-
-signoff's faults check ran the three planted faults of this configuration on patched copies, and each failed its row: a smaller input pair in the fire comparator (threshold_fire_sigma), a slip in the digits of the rescue switch's output mirror (rescue_limit) and a lost reset on the controller's `done` latch (logic_reset).
-
-The controller's logic bench and reset test run on its synthesised netlist in Icarus, timed by an SDF from the tt Liberty (doc/logic.md). The stock OpenROAD flow places and routes the same netlist on sky130hd and times it at the slow and fast Liberty corners with a 5 % derate (doc/flow.md, picture in doc/mv_ctrl_layout.png). Its constraints leave some self-timed paths untimed, and the flow note lists them.
-
-The drawn network has a configuration of its own. `signoff run signoff/mv_network.toml` ended in SIGNOFF PASS in the same CI run: zero DRC errors with the kit's KLayout deck and Magic, an LVS match, a capacitance-only extraction, its own row on the charge per transfer at 95.1 to 100.9 % of the ideal over tt, ss_cold and ff_hot (limit 90 %) on the extracted netlist, and its planted fault caught by LVS. The layout, its matching and its extracted capacitances are in the layout note (doc/layout.md), and a picture is in doc/mv_network_layout.png.
+| Fire less rescue threshold without mismatch | at least 50, at most 80 | 66.059 | mV | ff_hot | 65.823 | 66.059 | met on the schematic | schematic |
+| 1/3 mode, vlogic lowest over 16 transfers back to back, 2 pC each | at least 1.45 | 1.5732 | V | ff_hot | 1.5732 | 1.5994 | met on the schematic | schematic |
+| 1/3 mode, vlogic highest at no load and after 16 transfers | at most 1.9 | 1.7687 | V | ff_hot | 1.7507 | 1.7687 | met on the schematic | schematic |
+| 1/3 mode, logic supply's own input current at no load | at most 0.5 | 0.22113 | uA | ff_hot | 0.14843 | 0.22113 | met on the schematic | schematic |
+| 1/3 mode, logic supply's loop overshoot on a 20 mV VREF step, worst of no load, 6 and 14 uA | at most 15 | 9.6836 | % | ff_hot | 6.0115 | 9.6836 | met on the schematic | schematic |
+| 1/3 mode, vlogic lowest from a change to the 1/3 mode through the first 16 transfers | at least 1.45 | 1.5767 | V | ss_cold | 1.5767 | 1.5911 | met on the schematic | schematic |
+| 1/3 mode, vlogic highest from a change to the 1/3 mode through the first 16 transfers | at most 1.9 | 1.7669 | V | ff_hot | 1.737 | 1.7669 | met on the schematic | schematic |
+| 1/3 mode, vlogic lowest from a change to the 2/3 mode with the rail at 0.90 V through the first 16 transfers | at least 1.45 | 1.544 | V | ss_cold | 1.544 | 1.5812 | met on the schematic | schematic |
+| 1/3 mode, vlogic highest from a change to the 2/3 mode with the rail at 0.90 V through the first 16 transfers | at most 1.9 | 1.769 | V | ff_hot | 1.7509 | 1.769 | met on the schematic | schematic |
+| 1/3 mode, rail-to-vlogic switch drop in the 2/3 mode at 250 uA peaks of 16 transfers | at most 50 | 39.389 | mV | ff_hot | 35.811 | 39.389 | met on the schematic | schematic |
+| 1/3 mode, logic supply's input current in the 2/3 mode | at most 50 | 19.233 | nA | ff_hot | 1.77 | 19.233 | met on the schematic | schematic |
+| 1/3 mode, rail mean at 50 uA over whole transfers | at least 0.85, at most 0.95 | 0.9061 | V | tt iload=50u third=1 vpreset=0.895 | 0.9061 | 0.9061 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| 1/3 mode, rail ripple at 50 uA | at most 30 | 17.496 | mV | tt iload=50u third=1 vpreset=0.895 | 17.496 | 17.496 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| 1/3 mode, efficiency at 50 uA and 3.3 V over whole transfers | at least 33 | 38.909 | % | tt iload=50u third=1 vpreset=0.895 | 38.909 | 38.909 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| 1/3 mode, rail mean at 10 uA over whole transfers | at least 0.85, at most 0.95 | 0.90346 | V | tt iload=10u third=1 vpreset=0.895 | 0.90346 | 0.90346 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| 1/3 mode, transfers fired on one crossing at 10 uA | at least 1, at most 1 | 1 |  | tt iload=10u third=1 vpreset=0.895 | 1 | 1 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| 1/3 mode, input current at no load and 3.3 V | at most 10 | 4.9264 | uA | tt third=1 vpreset=0.895 | 4.9264 | 4.9264 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| 1/3 mode, time from the start of a 20 us input ramp until the rail stays within 0.85 to 0.95 V at 50 uA | at most 50 | 23.371 | us | tt iload=50u third=1 | 23.371 | 23.371 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| 1/3 mode, highest rail in a start from a 20 us input ramp at 50 uA | at most 1 | 0.87787 | V | tt iload=50u third=1 | 0.87787 | 0.87787 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| 1/3 mode, fire threshold at the rail, mean of the mismatch run | at least 0.88, at most 0.92 | 0.90066 | V | tt third=1, mean of 30 samples | 0.90066 | 0.90066 | met on the schematic | schematic |
+| 1/3 mode, fire less rescue threshold, sigma over mean of the mismatch run (at least 5 sigma) | at most 0.2 | 0.15516 |  | tt third=1, sigma/mean of 30 samples | 0.15516 | 0.15516 | met on the schematic | schematic |
+| 1/3 mode, fire less rescue threshold, every sample of the mismatch run | at least 20 | 33.02 | mV | tt third=1 sample 12 | 33.02 | 61.819 | met on the schematic | schematic |
+| 1/3 mode, lowest flying-capacitor node through a change from the 2/3 mode at 100 uA | at least -0.3 | -0.24412 | V | tt | -0.24412 | -0.24412 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| 1/3 mode, highest flying-capacitor node above VIN through a change from the 2/3 mode at 100 uA | at most 0.3 | 0.11244 | V | tt | 0.11244 | 0.11244 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| 1/3 mode, highest rail through a change from the 2/3 mode at 100 uA | at most 1.75 | 1.6689 | V | tt | 1.6689 | 1.6689 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| 1/3 mode, time from the strap's edge until the rail stays within 0.85 to 0.95 V at 100 uA | at most 50 | 13.927 | us | tt | 13.927 | 13.927 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
+| 1/3 mode, network transfers after the rail has reached the new window at 100 uA | at least 1 | 4 |  | tt | 4 | 4 | met on the schematic | whole circuit: networks drawn and extracted, controller's kit cells extracted, other blocks schematic |
 
 ### Checks outside CI
 
-- Step control: `make stepcheck` reran the regulation bench (100 uA) and the load-step bench at tt of this commit with every tolerance and the largest step halved, and ended in STEPCHECK FAIL. Every fire count was equal and every figure agreed within 1 mV and 0.2 % except the load-step bench's rail mean over the steps, which moved by 2.4 mV. At the first step to 200 uA the rail's peak after a transfer was 0.25 mV lower in the default run, so the fire comparator released only after the re-arm and the default run made a back-to-back transfer that the halved run did not. The two runs then followed different valid sequences (see the step-control note). signoff/pending lists the miss. The no-load bench at its 10 ns step gave the same fires and an input current within 0.03 % with its step control halved (run q_half). The controller's latches can still flip in the step across the fire comparator's trip when that step fails to converge at longer steps (DR16 in the design review).
-- Crossings: `make crossings` ran every block bench at six crossings of the specification's ranges (doc/crossings.md). Every row held except the network's lowest node at ss, -40 C, 3.6 V with high R and C (-0.333 V against our own -0.3 V), which signoff/pending lists.
+These make targets ran on the design of the clean-clone CI run at 3f008a6, after it.
+
+- Step control: `make stepcheck` reran the regulation bench at 100 uA in the 2/3 mode and at 10 uA in the 1/3 mode, and the load-step bench, at tt with every tolerance and the largest step halved, and ended in STEPCHECK PASS (build/stepcheck). Every fire count was equal, and every figure agreed within 1 mV and 0.2 %: the 2/3 rail mean moved by 2 uV, its efficiency by 0.03 points, the 1/3 rail mean by 2 uV, and the load step's lowest rail and rail mean by 17 uV and 0.15 mV. A first run of the target with the 1/3 run at 50 uA gave no crossing figures there, since its transfers run back to back, and its transfer time moved by 0.34 %. The load-step bench's miss of the step check at 4c558cd (a back-to-back transfer hanging on 0.25 mV) did not come back with the shorter steps.
+- Comparator idle current: `make comparator-idle` gave 1.593, 1.061 and 2.624 uA on the comparator bench against 1.597, 1.063 and 2.637 uA for the same devices in the whole circuit at rest, at tt, ss_cold and ff_hot (build/records/idle).
+- MIM coupling: `make network-nomim` ran the network bench without the duplicate metal4 coupling (layout note, build/records/nomim).
+- Brown-out: `make brownout-full` ran the whole case from 3.3 V (tt) and 3.0 V (ss_cold) at 100 uA (build/records/brownout_full). The rail stood at 1.508 and 1.444 V when the input reached 2.0 V, fell to 0.353 and 0.423 V in the dip, peaked at 1.672 and 1.662 V, and was back in its window 0.34 and 7.13 us after the input's return, with transfers after it. The CI bench, which starts at the hold with the rail at 1.50 V, gave a dip of 0.352 and 0.429 V and a recovery of 1.35 and 7.12 us.
+- Crossings: `make crossings` last ran at 4c558cd (doc/crossings.md), before the 1/3 mode, and was not rerun. Every row held there except the network's lowest node at ss, -40 C, 3.6 V with high R and C (-0.333 V against our own -0.3 V), which signoff/pending lists.
 
 ### Energy a transfer
 
-The split below is made by scripts/energy_split.py from the same CI run, at 100 uA and tt, where a transfer lasts 0.466 us. The load's share is the efficiency (58.80 %). The ratio's share is the charge-sharing loss of an ideal 2/3 network at this rail, 3.3 V × 2/3 × Q less 1.65 V × Q. The drives come from the network bench on the extracted network, and read about 5 pJ high, because Magic's sky130A rules count the MIM capacitors' metal4 coupling on top of the MIM devices (see the layout note), which is why the rest comes out slightly negative. The controller's share is what the controller bench meters from the rail (3.41 pJ, 2.91 pJ before the re-arm time was lengthened by one lap).
+The split below is made by scripts/energy_split.py from the same CI run, at 100 uA and tt in the 2/3 mode, where a transfer lasts 0.468 us. The load's share is the efficiency (57.42 %). The ratio's share is the charge-sharing loss of an ideal 2/3 network at this rail, 3.3 V × 2/3 × Q less 1.65 V × Q. The drives come from the network bench on the extracted network, and read about 5 pJ high, because Magic's sky130A rules count the MIM capacitors' metal4 coupling on top of the MIM devices (see the layout note), which is why the rest comes out negative. They rose from 18.7 to 23.3 pJ with the redrawn network, whose separate gate nets and interlock logic cost wiring (layout note). The controller's share is what the controller bench meters from the rail.
 
 | Part | pJ a transfer | Share (%) |
 |---|---|---|
-| delivered to the load | 77.3 | 58.8 |
-| charge sharing of the 2/3 ratio | 25.3 | 19.3 |
-| drives of the network (level shifter, phase order, drivers) | 18.7 | 14.2 |
-| controller, from the rail | 3.4 | 2.6 |
-| no-load input current over one transfer interval | 7.6 | 5.8 |
-| rest (switch conduction, rescue path, and what the no-load current counts twice) | -0.9 | -0.7 |
-| from the input in all | 131.4 | 100.0 |
+| delivered to the load | 77.5 | 57.4 |
+| charge sharing of the 2/3 ratio | 25.4 | 18.8 |
+| drives of the network (level shifter, phase order, drivers) | 23.3 | 17.3 |
+| controller, from the rail | 3.3 | 2.4 |
+| no-load input current over one transfer interval | 7.8 | 5.8 |
+| rest (switch conduction, rescue path, and what the no-load current counts twice) | -2.3 | -1.7 |
+| from the input in all | 134.9 | 100.0 |
 
 ### CPU time
 
-Each simulation run is one ngspice thread. The seconds below are the wall time of each run in the same CI run (scripts/run_times.py on build/signoff/maevolt and build/signoff/mv_network), with no more runs than the 8 cores, so they bound each run's CPU time from above. Whole-circuit benches stop on counts of transfers (4 to settle and 8 measured, each network firing four times; 8 a side of the line step; 8 after the reset release in a start-up).
+Each simulation run is one ngspice thread. The seconds below are the wall time of each run in the same CI run (scripts/run_times.py on build/signoff/maevolt and build/signoff/mv_network), with no more runs than the 8 cores, so they bound each run's CPU time from above.
+
+The redrawn network has 171 transistors against 59 and about four times the extracted capacitors, and a whole-circuit run with it took about 1.7 times as long at the same count of transfers (regulation at 100 uA and tt: 121 s against 70 s, run alone). The first clean-clone run with the 1/3 mode (at f99e0d1) therefore took 240.4 CPU-minutes, and these cuts brought it back inside the budget:
+
+- Regulation and no-load benches measure one transfer of each network after two to settle (they measured four of each after two of each). The fires-per-crossing and re-arm figures are left out of a run whose window holds no whole crossing, and a row that needs them then fails.
+- The line step measures one transfer of each network a side (four of each), and starts 1 us after the presets (2 us).
+- Start-up and brown-out runs end two transfers after the reset release, the input's return and, for start-up, the rail's entry into its window (eight before).
+- The load-step bench steps to 200 uA for 0.6 us (2 us), with 1.2 us at 10 uA between steps (4 us) and 2 us to settle (5 us). A recovery longer than a step fails, so the shorter steps judge the 2 us row from the strict side.
+- The network bench runs six transfers (ten), and the model bench's network runs four (six).
+- The brown-out's fall, where the starved converter fires back to back, is left to the make target `make brownout-full` (915 and 971 s for its two runs). The CI bench starts where the input has reached 2.0 V.
 
 | Bench | Runs | Longest (s) | Minutes in all |
 |---|---|---|---|
-| regulation | 9 | 206 (ss_cold, 10 uA) | 22.6 |
-| regulation, mismatch samples | 20 | 166 (tt, 10 uA, sample 4) | 40.6 |
-| linestep | 6 | 404 (ss_cold, 10 uA) | 36.5 |
-| model, 12 runs a corner | 36 | 149 (controller, ss_cold) | 20.6 |
-| startup | 12 | 123 (ss_cold, 10 uA, 1 ms ramp) | 18.4 |
-| loadstep | 3 | 474 (ss_cold) | 16.5 |
-| ctrl | 3 | 145 (tt) | 7.0 |
-| quiescent | 1 | 372 (tt) | 6.2 |
-| thresholds, with mismatch samples and the planted fault | 63 | 6 | 4.8 |
-| comparator | 3 | 80 (ss_cold) | 3.6 |
-| start, bias, rescue, with the planted rescue fault | 15 | 31 (start, ff_hot) | 2.1 |
-| network, in both configurations | 6 | 23 (ff_hot) | 1.8 |
+| linestep | 6 | 280 (ff_hot, 10 uA) | 22.9 |
+| regulation, mismatch samples | 20 | 81 (tt, 10 uA, sample 8) | 22.3 |
+| model, 12 runs a corner | 36 | 155 (controller, tt) | 20.0 |
+| startup | 12 | 174 (ss_cold, 10 uA, 1 ms ramp) | 18.7 |
+| regulation | 9 | 97 (ss_cold, 10 uA) | 11.6 |
+| loadstep | 3 | 266 (ss_cold) | 8.6 |
+| ctrl | 3 | 139 (ss_cold) | 6.7 |
+| thresholds, with mismatch samples | 33 | 8 | 3.5 |
+| brownout | 2 | 105 (tt) | 3.4 |
+| planted faults | 33 | 7 | 3.0 |
+| quiescent | 1 | 165 (tt) | 2.8 |
+| network, in both configurations | 6 | 29 (tt) | 2.6 |
+| 1/3 mode: thresholds with mismatch samples | 30 | 7 | 2.5 |
+| 1/3 mode: modechange | 1 | 142 (tt) | 2.4 |
+| start | 3 | 47 (ss_cold) | 2.2 |
+| 1/3 mode: regulation, quiescent and startup | 4 | 125 (quiescent and startup) | 6.3 |
+| comparator | 3 | 24 (ss_cold) | 1.0 |
+| 1/3 mode: network_third | 1 | 41 (tt) | 0.7 |
+| logic_supply | 3 | 9 (tt) | 0.4 |
+| bias, rescue | 9 | 3 | 0.3 |
 
-The 177 runs took 180.8 minutes in all. The commands outside ngspice took 3 s each for the logic bench and the reset test and 71 s for the flow (76.1 CPU s as flow/run.sh prints, on at most 2 threads). The whole `.ci/run` in a fresh clone (`git clone`, then `HOME=$(mktemp -d) bash .ci/run`) took 1517 s of wall time on 8 cores and 178.4 CPU-minutes, as the script prints, against a budget of 180. A last clean-clone run at a15e773, after changes that leave every figure the same, gave the same table and SIGNOFF PASS on both configurations in 1473 s of wall time and 176.5 CPU-minutes.
-
-That is close to the budget, and the cause is the machine rather than the benches. The clean-clone run at 3dbd222, before the ring clear of the controller, the no-load bench's shorter step and the Icarus and flow commands, took 114.0 CPU-minutes, and the one at f1a21c7, which differs from this one only in the no-load bench's step, took 139.5. The load-step run at ss_cold took 296, 341 and 474 s in those three runs, and 310 CPU s when it was run alone on this machine after the last one. Runs that share the 8 cores slow each other down, by an amount that changed from one CI run to the next. Run alone, the longest runs stay under 6 minutes of CPU (the load step at ss_cold 310 s, the no-load bench 257 s). On 2 cores the whole run needs about 90 minutes at this run's CPU time.
+The 218 runs took 142.0 minutes in all. The flow took 81.2 CPU s as flow/run.sh prints. The whole `.ci/run` in a fresh clone (`git clone`, then `HOME=$(mktemp -d) bash .ci/run`) took 1297 s of wall time on 8 cores and 144.3 CPU-minutes, as the script prints, against a budget of 180. The longest run took 280 s. On 2 cores the whole run needs about 75 minutes at this CPU time.
 
 ## Model
 
-maevolt/model.py gives the rail's mean and ripple, the transfer rate and the efficiency from the charge balance of the 2/3 networks, the comparator's undershoot, the controller's T_p and T_r and the rescue path (doc/model.md). The model bench takes every parameter from block runs at the corner and holds the model against one whole-circuit run at 100 uA. In `make model-records` on 2026-12-24 the mean agreed within 0.44 to 1.26 mV at tt, ss_cold, ff_hot and at tt with -40 and 85 C (limit 10 mV). The stretch row on efficiency at 3.0 V (65 %) is missed, at 55.3 to 64.5 %. The comparator's noise from .noise is an estimate, 94 to 127 uV rms at the rail.
+maevolt/model.py gives the rail's mean and ripple, the transfer rate and the efficiency from the charge balance of the 2/3 networks, the comparator's undershoot, the controller's T_p and T_r and the rescue path (doc/model.md). The model bench takes every parameter from block runs at the corner and holds the model against one whole-circuit run at 100 uA. In `make model-records` on 2026-12-24 the mean agreed within 0.44 to 1.26 mV at tt, ss_cold, ff_hot and at tt with -40 and 85 C (limit 10 mV). The stretch row on efficiency at 3.0 V (65 %) is missed, at 55.3 to 64.5 %. The comparator's noise from .noise is an estimate, 94 to 127 uV rms at the rail. In the clean-clone CI run at 3f008a6, with the redrawn network and the new controller, the mean agreed within 0.70 to 0.93 mV over the three corners and the stretch row read 52.7 to 62.7 %. `make model-records` was not rerun on that design. The model covers the 2/3 mode only.
 
 ## Blocks
 

@@ -98,6 +98,16 @@ The capacitances that matter are those of the flying-capacitor plates and of the
 
 The 961 fF between each pair of plates is mostly an artefact of the kit's Magic rules, as in the first layout. They keep the MIM top plate on its own plane, so the unit's metal4 over the top plate is extracted as coupling to the metal3 bottom plate, beside the kit's MIM device that already models that area. This adds about 4.8 % to C_f in every simulation of the extracted netlist, which raises network_charge.
 
+The sign-off extraction is not ours to change, so the rows are judged with these capacitors, and signoff/pending keeps the item as a fault of the tool. `make network-nomim` stands in for a clean extraction: scripts/network_nomim.py takes 43.8 fF for each MIM unit (the figure of one unit extracted alone) out of each plate pair's coupling in the extracted netlist, which leaves about 85 fF of each 961 fF, and the network bench runs on the result at the three corners. On this layout it gave the figures below (build/records/nomim, run after the clean-clone CI run at 3f008a6, whose own network bench gives the first column of each pair).
+
+| Corner | network_charge with / without (%) | Drive charge with / without (pC a transfer) | Drive energy with / without (pJ a transfer) |
+|---|---|---|---|
+| tt | 98.21 / 94.63 | 7.07 / 5.74 | 23.3 / 18.9 |
+| ss_cold | 95.21 / 92.28 | 5.98 / 4.99 | 17.9 / 15.0 |
+| ff_hot | 100.75 / 96.39 | 8.24 / 6.63 | 29.7 / 23.9 |
+
+The charge row holds at every corner without the duplicate coupling, with at least 2.3 points of margin over 90 %.
+
 ## Energy a transfer
 
 The layout costs more drive energy than the schematic in both modes, mostly in the wiring of the logic and the gate nets. The clean measure is the input charge beyond the ideal network's, which is qin_pc less 2/3 dq_pc in the 2/3 mode and less 1/3 dq_pc in the 1/3 mode. The runs below are the network benches at tt, on copies of the extracted netlist with groups of wiring capacitors left out.

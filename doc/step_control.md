@@ -89,3 +89,15 @@ Three more settings of the no-load bench were run at tt through a scratch config
 | q_half | 5 ns, newtrunc, reltol, abstol, vntol and chgtol halved | 523 | every fire behind `below` as in q_t10, iin_ua 4.950 uA, transfer interval 46.08 us against 46.05 us |
 
 In qnt the flip still comes in the step across the comparator's trip (for example `phase` falls from 1.65 V to 0.2 V in 0.3 ns at 143.099 us with `below` at 0 V). The post-processing opens each crossing 20 ns ahead of its edge, so such a fire is counted with its own crossing. The no-load bench ran as qnt does until a change that left the circuit's logic the same (a reset input on six ring stages, held inactive in this bench) moved the flip onto a crossing of its own, and the row quiescent_fires read 2 in the CI run at f1a21c7. The last five runs above start from that CI run's deck, and q_half is the step-control check of q_t10. Only the smaller steps, either tighter Newton and truncation tolerances (q_rel4) or a largest step of 10 ns (q_t10), kept every fire behind `below`. The no-load bench in CI now runs as q_t10 does, with the same largest step as every other whole-circuit bench.
+
+## With the 1/3 mode and the redrawn network
+
+`make stepcheck` ran after the clean-clone CI run at 3f008a6 on the design of that commit, with the windows of that run (one transfer of each network measured after two, three load steps of 0.6 us), and ended in STEPCHECK PASS (build/stepcheck).
+
+| Run | Largest step | Fires of A and B | Figures against the halved run |
+|---|---|---|---|
+| regulation, 2/3 mode, 100 uA | 10 ns | 3, 2 in both | rail mean 1.656826 / 1.656824 V, efficiency 57.42 / 57.45 %, transfer 0.4676 / 0.4678 us |
+| regulation, 1/3 mode, 10 uA | 10 ns | 3, 2 in both | rail mean 0.903456 / 0.903458 V, efficiency 20.88 / 20.89 %, transfer 1.6256 / 1.6266 us |
+| loadstep | 10 ns | 6, 5 in both | lowest rail 1.641577 / 1.641560 V, mean over the steps 1.66114 / 1.66099 V |
+
+A first run of the target took its 1/3 run at 50 uA, where the transfers run back to back. The window then holds no whole crossing, so that run had no crossing figures to compare, and its transfer time moved by 0.34 % (0.4279 / 0.4265 us) with every fire count equal. The 1/3 run was moved to 10 uA, where one transfer fires on each crossing.

@@ -6,7 +6,7 @@ The first brown-out bench ran the whole case, from regulation at 3.3 V through t
 
 ## Fix
 
-The CI bench starts where the input has reached 2.0 V, with the converter stopped by vin_ok and the rail at 1.50 V, the level that the whole case gives there at tt (1.4994 V). It takes about 2 to 2.5 CPU-minutes. The whole case stays as `make brownout-full`.
+The CI bench starts where the input has reached 2.0 V, with the converter stopped by vin_ok and the rail at 1.50 V, the level that the whole case gives there at tt (1.4994 V with the first network, 1.5083 V with the redrawn one, and 1.4444 V at ss_cold). It takes about 2 CPU-minutes. The whole case stays as `make brownout-full`, whose runs took 915 and 971 s with the redrawn network, and its dip and recovery agree with the CI bench's within 7 mV and 1 us.
 
 ## Run
 

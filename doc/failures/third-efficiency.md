@@ -10,4 +10,4 @@ The redrawn network has a driver for each of S1, S2, S6 and S7 and a chain of in
 
 ## Where it stands
 
-The CI run, with the rail preset at 0.895 V and transfers 3 to 6 measured, gives 34.96 %, so the row is met there by 2 points. The two runs differ by 4 points, so a window of four transfers leaves this figure uncertain by a few points, and the margin is small. A longer window was not run, for want of CPU time in CI, and a denser layout of the network's logic, with shared taps in place of a guard ring per device, is the next step to cut the drive energy.
+The row is met in the CI runs, but the figure moves with the window of transfers that it is taken over: 30.97 % over transfers 5 to 8 from a preset of 0.88 V (run int13), 34.96 % over transfers 3 to 6 from 0.895 V (clean-clone CI run at a43299f) and 38.91 % over transfers 3 and 4 from 0.895 V (clean-clone CI run at 3f008a6). Over so few transfers the energy that the rail and the flying capacitors still store or give back after the presets is a large share of the input, so the figure is uncertain by several points and the margin over 33 % is not shown. A longer window was not run, for want of CPU time in CI. A denser layout of the network's logic, with shared taps in place of a guard ring per device, is the next step to cut the drive energy.
