@@ -79,7 +79,7 @@ XMPM2 third_b third_n vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=
 XMNM2 third_b third_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * REST DELAY
-* The mode latch opens only after run has been low for about 1.5 us, by which time both networks
+* The mode latch opens only after run has been low for about 1.2 us, by which time both networks
 * rest. The ramp draws nothing while run is high.
 XMPWS rest run iw vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNW rest run vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

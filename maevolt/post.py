@@ -11,8 +11,9 @@ from . import measure
 LOGIC_LEVEL = 0.8  # half of the rail, for the controller's outputs and `below`
 WARMUP_TRANSFERS = 2
 MEASURED_TRANSFERS = 2  # one of each network
-QUIESCENT_TRANSFERS = 2  # one of each network, since at no load a transfer takes tens of us
 LINESTEP_TRANSFERS = 2  # a side of the input step
+WINDOW_TWO_THIRDS = (1.58, 1.75)  # the rail's window in each mode, V
+WINDOW_THIRD = (0.85, 0.95)
 
 
 def waveforms(bench, names, folder=None):
@@ -126,7 +127,7 @@ def window():
         raise measure.MeasureError(f"the parameter third reads {third!r}, not a number") from None
     if third not in (0.0, 1.0):
         raise measure.MeasureError(f"the parameter third is {third:g}, neither 0 nor 1")
-    return (0.85, 0.95) if third else (1.58, 1.75)
+    return WINDOW_THIRD if third else WINDOW_TWO_THIRDS
 
 
 def startup():
@@ -158,7 +159,7 @@ def brownout():
     _, fires = fire_edges(wave)
     dip = (time >= (falls[0] if falls.size else time[0])) & (time <= rises[0])
     return {"peak_rail_v": float(vout.max()), "dip_min_v": float(vout[dip].min()),
-            "recovery_us": max(measure.settle_time(time, vout, 1.58, 1.75, start=back), 0.0) * 1e6,
+            "recovery_us": max(measure.settle_time(time, vout, *window(), start=back), 0.0) * 1e6,
             "fires_after_return": measure.count_in(fires, back, time[-1])}
 
 
@@ -174,13 +175,13 @@ def modechange():
     lowest = min(float(wave[name].min()) for name in nodes)
     highest = max(float((wave[name] - vin).max()) for name in nodes)
     _, fires = fire_edges(wave)
-    settle = measure.settle_time(time, vout, 0.85, 0.95)
+    settle = measure.settle_time(time, vout, *WINDOW_THIRD)
     return {"node_min_v": lowest, "node_above_vin_v": highest, "peak_rail_v": float(vout.max()),
             "window_us": (settle - change) * 1e6, "fires_in_window": measure.count_in(fires, settle, time[-1])}
 
 
 def quiescent():
-    return regulation("quiescent", QUIESCENT_TRANSFERS)
+    return regulation("quiescent")
 
 
 # CONTROLLER BENCH
