@@ -209,8 +209,8 @@ with the row or run that now covers each one.
      - blocker
      - The 1/3 rows run at tt only in this cut, whole-circuit benches measure 4 transfers after 4 of
        warm-up, and the brown-out's fall is a make target (README, CPU time).
-     - The CPU-minutes that .ci/run prints: 144.3 in the clean-clone run at 3f008a6, after the first
-       run with the mode took 240.4 (README, CPU time).
+     - The CPU-minutes that .ci/run prints: 144.3 in the clean-clone run at 3f008a6 and 135.8 at
+       853993b, after the first run with the mode took 240.4 (README, CPU time).
    * - DR20
      - An nfet_g5v0d10v5 follower cannot make `vlogic` at ss_cold, where its threshold with body effect
        is about 1.45 V.

@@ -28,7 +28,7 @@ In the 2/3 mode the comparators see the divided rail against VREF. In the 1/3 mo
 
 ## Results
 
-The table is the one that `signoff run signoff/maevolt.toml` wrote (build/signoff/maevolt/spec/table.md) in the clean-clone CI run of 2026-12-25 at commit 3f008a6 described below, with a column added by scripts/readme_results.py that names the netlist each row was simulated on. That run ended in SIGNOFF OPEN: the only row missed outside the stretch row is ctrl_energy (3.30 pJ against our own 3.2 pJ), which signoff/pending lists with its four recorded attempts. signoff says "on the schematic" whenever any block of a run comes from its schematic. In every whole-circuit row both flying-capacitor networks are the drawn and extracted mv_network (capacitance only) and the controller's kit cells are the kit's extracted layouts, while the comparators, divider, threshold select, bias, start-up, logic supply, rescue switch and output capacitor are schematics. Rows whose text begins "1/3 mode," hold the strap at VIN and run at tt only. The model rows compare the model, with its parameters from block runs at the corner, against one whole-circuit run. doc/datasheet.md is written from the same run.
+The table is the one that `signoff run signoff/maevolt.toml` wrote (build/signoff/maevolt/spec/table.md) in the clean-clone CI run of 2026-12-25 at commit 3f008a6, with a column added by scripts/readme_results.py that names the netlist each row was simulated on. That run ended in SIGNOFF OPEN: the only row missed outside the stretch row is ctrl_energy (3.30 pJ against our own 3.2 pJ), which signoff/pending lists with its four recorded attempts. signoff says "on the schematic" whenever any block of a run comes from its schematic. In every whole-circuit row both flying-capacitor networks are the drawn and extracted mv_network (capacitance only) and the controller's kit cells are the kit's extracted layouts, while the comparators, divider, threshold select, bias, start-up, logic supply, rescue switch and output capacitor are schematics. Rows whose text begins "1/3 mode," hold the strap at VIN and run at tt only. The model rows compare the model, with its parameters from block runs at the corner, against one whole-circuit run. doc/datasheet.md is written from the same run. The last CI run, at 853993b in a clone beside this checkout (so with the lock compared), gave the same table to every printed digit and the same verdicts.
 
 In the 1/3 mode at 50 uA and tt the rail's mean is 0.906 V and its ripple 17.5 mV, with the networks carrying the load (no rescue turn-on over the measured transfers). The efficiency reads 38.9 % over one transfer of each network, but it moved between 31 and 39 % with the window of transfers in runs of this cut, so its margin over the 33 % row is not shown (failure note on third_efficiency). A change of the strap from VSS to VIN at 100 uA reaches the new window 13.9 us later with every flying-capacitor node inside -0.3 V to V_IN + 0.3 V.
 
@@ -166,7 +166,7 @@ The split below is made by scripts/energy_split.py from the same CI run, at 100 
 
 ### CPU time
 
-Each simulation run is one ngspice thread. The seconds below are the wall time of each run in the same CI run (scripts/run_times.py on build/signoff/maevolt and build/signoff/mv_network), with no more runs than the 8 cores, so they bound each run's CPU time from above.
+Each simulation run is one ngspice thread. The seconds below are the wall time of each run in the last clean-clone CI run, at 853993b (scripts/run_times.py on build/signoff/maevolt and build/signoff/mv_network), with no more runs than the 8 cores, so they bound each run's CPU time from above.
 
 The redrawn network has 171 transistors against 59 and about four times the extracted capacitors, and a whole-circuit run with it took about 1.7 times as long at the same count of transfers (regulation at 100 uA and tt: 121 s against 70 s, run alone). The first clean-clone run with the 1/3 mode (at f99e0d1) therefore took 240.4 CPU-minutes, and these cuts brought it back inside the budget:
 
@@ -179,28 +179,28 @@ The redrawn network has 171 transistors against 59 and about four times the extr
 
 | Bench | Runs | Longest (s) | Minutes in all |
 |---|---|---|---|
-| linestep | 6 | 280 (ff_hot, 10 uA) | 22.9 |
-| regulation, mismatch samples | 20 | 81 (tt, 10 uA, sample 8) | 22.3 |
-| model, 12 runs a corner | 36 | 155 (controller, tt) | 20.0 |
-| startup | 12 | 174 (ss_cold, 10 uA, 1 ms ramp) | 18.7 |
-| regulation | 9 | 97 (ss_cold, 10 uA) | 11.6 |
-| loadstep | 3 | 266 (ss_cold) | 8.6 |
-| ctrl | 3 | 139 (ss_cold) | 6.7 |
-| thresholds, with mismatch samples | 33 | 8 | 3.5 |
-| brownout | 2 | 105 (tt) | 3.4 |
+| regulation, mismatch samples | 20 | 90 (tt, 10 uA, sample 4) | 22.1 |
+| linestep | 6 | 235 (ss_cold, 200 uA) | 21.4 |
+| model, 12 runs a corner | 36 | 125 (controller, tt) | 17.2 |
+| startup | 12 | 131 (ss_cold, 10 uA, 1 ms ramp) | 14.8 |
+| regulation | 9 | 106 (ss_cold, 10 uA) | 12.5 |
+| loadstep | 3 | 230 (ss_cold) | 8.0 |
+| ctrl | 3 | 129 (ff_hot) | 6.3 |
+| brownout | 2 | 118 (ss_cold) | 3.6 |
+| thresholds, with mismatch samples | 33 | 8 | 3.2 |
 | planted faults | 33 | 7 | 3.0 |
-| quiescent | 1 | 165 (tt) | 2.8 |
-| network, in both configurations | 6 | 29 (tt) | 2.6 |
-| 1/3 mode: thresholds with mismatch samples | 30 | 7 | 2.5 |
-| 1/3 mode: modechange | 1 | 142 (tt) | 2.4 |
-| start | 3 | 47 (ss_cold) | 2.2 |
-| 1/3 mode: regulation, quiescent and startup | 4 | 125 (quiescent and startup) | 6.3 |
-| comparator | 3 | 24 (ss_cold) | 1.0 |
-| 1/3 mode: network_third | 1 | 41 (tt) | 0.7 |
-| logic_supply | 3 | 9 (tt) | 0.4 |
-| bias, rescue | 9 | 3 | 0.3 |
+| network, in both configurations | 6 | 28 (tt) | 2.6 |
+| quiescent | 1 | 144 (tt) | 2.4 |
+| 1/3 mode: quiescent, startup and regulation | 4 | 155 (quiescent) | 7.2 |
+| 1/3 mode: modechange | 1 | 152 (tt) | 2.5 |
+| 1/3 mode: thresholds with mismatch samples | 30 | 6 | 2.4 |
+| start | 3 | 42 (tt) | 1.9 |
+| comparator | 3 | 16 (tt) | 0.8 |
+| 1/3 mode: network_third | 1 | 38 (tt) | 0.6 |
+| logic_supply | 3 | 9 (ff_hot) | 0.4 |
+| bias, rescue | 9 | 4 | 0.4 |
 
-The 218 runs took 142.0 minutes in all. The flow took 81.2 CPU s as flow/run.sh prints. The whole `.ci/run` in a fresh clone (`git clone`, then `HOME=$(mktemp -d) bash .ci/run`) took 1297 s of wall time on 8 cores and 144.3 CPU-minutes, as the script prints, against a budget of 180. The longest run took 280 s. On 2 cores the whole run needs about 75 minutes at this CPU time.
+The 218 runs took 133.6 minutes in all. The flow took 71.6 CPU s as flow/run.sh prints. The whole `.ci/run` in a fresh clone beside this checkout (`git clone . ../ci-clone`, then `HOME=$(mktemp -d) bash .ci/run` there) took 1231 s of wall time on 8 cores and 135.8 CPU-minutes, as the script prints, against a budget of 180, and ended with exit status 0. The longest run took 235 s. The run at 3f008a6, in a clone without ../shared beside it, took 1297 s and 144.3 CPU-minutes. On 2 cores the whole run needs about 70 minutes at this CPU time.
 
 ## Model
 
