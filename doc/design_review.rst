@@ -302,3 +302,8 @@ landed design.
      - Rows ``brownout_peak``, ``brownout_fires`` and ``brownout_recovery`` at tt and ss_cold (the
        return from the hold), and ``make brownout-full`` (the whole case: lowest rail 0.353 and
        0.423 V, back in the window 0.34 and 7.13 us after the input's return, README).
+   * - DR30
+     - The rescue rows and the port note of vout named neither their bias nor their load.
+     - minor
+     - The rows name the fixed 0.5 uA reference, and the note a current load with no added capacitance.
+     - None, documents only.

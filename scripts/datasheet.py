@@ -24,7 +24,9 @@ CORNERS = ["tt", "ss_cold", "ff_hot"]
 PORTS = [
     ("vin", "supply", "input cell, 3.0 to 3.6 V"),
     ("vss", "ground", ""),
-    ("vout", "output", "the rail, 1.65 V (2/3 mode) or 0.90 V (1/3 mode), 0 to 200 uA, with its 2 nF reservoir inside"),
+    ("vout", "output", "the rail, 1.65 V (2/3 mode) or 0.90 V (1/3 mode), with its 2 nF reservoir inside, for a current "
+                       "load of 0 to 200 uA. The rows hold with no capacitance on vout beyond the internal 2 nF, and "
+                       "capacitance added there lengthens the start from cold."),
     ("vref", "input", "1.20 V reference, fed through 10 kOhm in every bench, at most 0.2 uA of DC load"),
     ("third", "input", "mode strap: VSS for the 2/3 mode, VIN for the 1/3 mode"),
 ]

@@ -2,7 +2,7 @@
 
 Maevolt is a clockless step-down switched-capacitor converter in SKY130, drawn at transistor level. From a 3.0 to 3.6 V cell it holds a 1.65 V always-on rail for a microcontroller at 0 to 200 uA in its 2/3 mode, and a 0.90 V rail in its 1/3 mode. The strap `third` selects the mode: tied to VSS the 2/3 mode, tied to VIN the 1/3 mode. The 1/3 mode is a first cut, shown at the typical corner.
 
-Two identical flying-capacitor networks rest between the rail and ground, in series in the 2/3 mode and each across the rail in the 1/3 mode. A continuous-time comparator watches the rail. While the rail is below its fire threshold (1.650 V, or 0.900 V in the 1/3 mode) the controller fires the networks in turn, each for one transfer pulse T_p, and disarms itself for the re-arm time T_r after every fire. There is no oscillator: at light load each crossing of the threshold fires exactly one transfer, and at heavy load the transfers run back to back at one per T_r. A second comparator at the rescue threshold (1.584 V, or 0.855 V) turns on a PMOS rescue switch from the input, limited to about 1 mA, which catches overload and brings the rail up from cold. The controller is held in reset until the rail first crosses the rescue threshold. Both thresholds of both modes are set from one mismatch budget, kept in the note on thresholds under mismatch in doc/, since the comparators have no trim.
+Two identical flying-capacitor networks rest between the rail and ground, in series in the 2/3 mode and each across the rail in the 1/3 mode. A continuous-time comparator watches the rail. While the rail is below its fire threshold (1.650 V, or 0.900 V in the 1/3 mode) the controller fires the networks in turn, each for one transfer pulse T_p, and disarms itself for the re-arm time T_r after every fire. There is no oscillator: at light load each crossing of the threshold fires exactly one transfer, and at heavy load the transfers run back to back at one per T_r. A second comparator at the rescue threshold (1.584 V, or 0.855 V) turns on a PMOS rescue switch from the input, limited to about 1 mA at tt, which catches overload and brings the rail up from cold. The limit follows the current of mv_bias over corners, as the comparators' idle current does, and that current is about two thirds of its tt figure at ss_cold and 1.65 times it at ff_hot in `make comparator-idle`. The controller is held in reset until the rail first crosses the rescue threshold. Both thresholds of both modes are set from one mismatch budget, kept in the note on thresholds under mismatch in doc/, since the comparators have no trim.
 
 In the 2/3 mode the comparators see the divided rail against VREF. In the 1/3 mode they see the rail itself against fractions of VREF from a string of 8.3 MOhm, and the controller, the fire comparator's output stage and the level shifters run from `vlogic`, which mv_logic_supply makes from VIN at 1.68 V. A mode latch copies the strap only while the converter is stopped, and a strap that differs from the latch stops the converter first.
 
@@ -78,8 +78,8 @@ In the 1/3 mode at 50 uA and tt the rail's mean is 0.906 V and its ripple 17.5 m
 | 1/3 mode, highest flying-capacitor node through steps of the mode inside fire phases, both ways, above VIN | at most 0.3 | 0.14652 | V | tt | 0.14652 | 0.14652 | met | network drawn and extracted |
 | Fire comparator delay through the divider, rail falling at 0.1 mV/ns | at most 100 | 74.11 | ns | ss_cold | 37.48 | 74.11 | met on the schematic | schematic |
 | Fire comparator recovery after a 25 mV rail step | at most 50 | 42.07 | ns | ss_cold | 24.99 | 42.07 | met on the schematic | schematic |
-| Rescue switch current with the rail at 0 V | at least 0.5, at most 2 | 0.9409 | mA | ss_cold | 0.9409 | 1.1073 | met on the schematic | schematic |
-| Rescue switch current with the rail at 1.6 V | at least 0.5, at most 2 | 0.87464 | mA | ss_cold | 0.87464 | 1.0444 | met on the schematic | schematic |
+| Rescue switch current with the rail at 0 V, on a fixed 0.5 uA reference in place of mv_bias | at least 0.5, at most 2 | 0.9409 | mA | ss_cold | 0.9409 | 1.1073 | met on the schematic | schematic |
+| Rescue switch current with the rail at 1.6 V, on a fixed 0.5 uA reference in place of mv_bias | at least 0.5, at most 2 | 0.87464 | mA | ss_cold | 0.87464 | 1.0444 | met on the schematic | schematic |
 | Input at which vin_ok rises on a slow ramp | at most 2.9 | 2.6458 | V | ss_cold | 2.4449 | 2.6458 | met on the schematic | schematic |
 | Highest vin_ok while VREF has not yet arrived | at most 0.3 | 0.080661 | V | ss_cold | 0.041801 | 0.080661 | met on the schematic | schematic |
 | Mode latch output when run falls after a strap edge with the converter running, still the old mode | at most 0.3 | 2.3862e-06 | V | ff_hot | 8.8577e-07 | 2.3862e-06 | met on the schematic | schematic |
@@ -211,7 +211,7 @@ maevolt/model.py gives the rail's mean and ripple, the transfer rate and the eff
 | Cell | Supply | Content |
 |---|---|---|
 | mv_network | VIN, vlogic, VOUT | level shifter, phase order of both modes as chains of interlocks, a driver for each switch, S1 to S10 with S5N and S6P, the S3 well switch, two 20 pF flying capacitors; drawn in Magic by layout/mv_network.tcl and simulated extracted |
-| mv_rescue | VIN | current-limited PMOS mirror output, about 1 mA |
+| mv_rescue | VIN | current-limited PMOS mirror output, about 1 mA at tt, following the current of mv_bias over corners |
 | mv_comparator | VIN, vlogic | fire comparator, PMOS input, with a copy of its output on vlogic, about 1.7 uA |
 | mv_rescue_comparator | VIN | rescue comparator, PMOS input, output on VIN only, within 1.5 uA |
 | mv_divider | VOUT | 66 res_high_po units, taps at 48/66 and 50/66, MIM-compensated |
@@ -228,7 +228,7 @@ The top level `maevolt` (cells/maevolt.spice) has these ports. Every bench feeds
 |---|---|
 | vin | input, 3.0 to 3.6 V |
 | vss | ground |
-| vout | the rail, 1.65 V in the 2/3 mode, 0.90 V in the 1/3 mode |
+| vout | the rail, 1.65 V in the 2/3 mode, 0.90 V in the 1/3 mode, for a current load of 0 to 200 uA. The rows hold with no capacitance on vout beyond the internal 2 nF, and capacitance added there lengthens the start from cold. |
 | vref | reference, 1.20 V, at most 0.2 uA of DC load in either mode |
 | third | mode strap, tied to VSS for the 2/3 mode or to VIN for the 1/3 mode |
 

@@ -26,6 +26,8 @@ Whole-circuit benches are not run at the crossings. Their cost (about 100 to 270
 
 The table below was written by `make crossings` (scripts/crossings.py) on this design. The controller rows were written by a later run of the same script with `--bench=ctrl`, after the re-arm time was lengthened, and the other rows come from the first run's logs. The run took 20.6 CPU minutes in all, on two threads.
 
+The rescue rows bias the switch from a fixed 0.5 uA reference in place of mv_bias. In the converter the limit follows the current of mv_bias over corners, as the comparators' idle current does, and that current is about two thirds of its tt figure at ss_cold and 1.65 times it at ff_hot in `make comparator-idle`.
+
 | Bench | Crossing | Row | Value | Status |
 |---|---|---|---|---|
 | bias | ss_cold_3v6 | bias_startup | 0 us (at most 5) at ss_cold_3v6 tramp=20u; 2 values from 0 to 0 | met |

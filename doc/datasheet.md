@@ -10,7 +10,7 @@ Every figure below comes from one run, the clean-clone CI run of 2026-12-25 at 3
 |---|---|---|
 | vin | supply | input cell, 3.0 to 3.6 V |
 | vss | ground |  |
-| vout | output | the rail, 1.65 V (2/3 mode) or 0.90 V (1/3 mode), 0 to 200 uA, with its 2 nF reservoir inside |
+| vout | output | the rail, 1.65 V (2/3 mode) or 0.90 V (1/3 mode), with its 2 nF reservoir inside, for a current load of 0 to 200 uA. The rows hold with no capacitance on vout beyond the internal 2 nF, and capacitance added there lengthens the start from cold. |
 | vref | input | 1.20 V reference, fed through 10 kOhm in every bench, at most 0.2 uA of DC load |
 | third | input | mode strap: VSS for the 2/3 mode, VIN for the 1/3 mode |
 
@@ -120,8 +120,8 @@ Status says 'on the schematic' whenever any block of the run is a schematic. The
 | 1/3 mode, highest flying-capacitor node through steps of the mode inside fire phases, both ways, above VIN | at most 0.3 | 0.14652 | V | tt | 0.14652 | 0.14652 | met | network drawn and extracted |
 | Fire comparator delay through the divider, rail falling at 0.1 mV/ns | at most 100 | 74.11 | ns | ss_cold | 37.48 | 74.11 | met on the schematic | schematic |
 | Fire comparator recovery after a 25 mV rail step | at most 50 | 42.07 | ns | ss_cold | 24.99 | 42.07 | met on the schematic | schematic |
-| Rescue switch current with the rail at 0 V | at least 0.5, at most 2 | 0.9409 | mA | ss_cold | 0.9409 | 1.1073 | met on the schematic | schematic |
-| Rescue switch current with the rail at 1.6 V | at least 0.5, at most 2 | 0.87464 | mA | ss_cold | 0.87464 | 1.0444 | met on the schematic | schematic |
+| Rescue switch current with the rail at 0 V, on a fixed 0.5 uA reference in place of mv_bias | at least 0.5, at most 2 | 0.9409 | mA | ss_cold | 0.9409 | 1.1073 | met on the schematic | schematic |
+| Rescue switch current with the rail at 1.6 V, on a fixed 0.5 uA reference in place of mv_bias | at least 0.5, at most 2 | 0.87464 | mA | ss_cold | 0.87464 | 1.0444 | met on the schematic | schematic |
 | Input at which vin_ok rises on a slow ramp | at most 2.9 | 2.6458 | V | ss_cold | 2.4449 | 2.6458 | met on the schematic | schematic |
 | Highest vin_ok while VREF has not yet arrived | at most 0.3 | 0.080661 | V | ss_cold | 0.041801 | 0.080661 | met on the schematic | schematic |
 | Mode latch output when run falls after a strap edge with the converter running, still the old mode | at most 0.3 | 2.3862e-06 | V | ff_hot | 8.8577e-07 | 2.3862e-06 | met on the schematic | schematic |
