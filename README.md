@@ -28,7 +28,7 @@ In the 2/3 mode the comparators see the divided rail against VREF. In the 1/3 mo
 
 ## Results
 
-The table is the one that `signoff run signoff/maevolt.toml` wrote (build/signoff/maevolt/spec/table.md) in the clean-clone CI run of 2026-12-25 at commit 3f008a6, with a column added by scripts/readme_results.py that names the netlist each row was simulated on. That run ended in SIGNOFF OPEN: the only row missed outside the stretch row is ctrl_energy (3.30 pJ against our own 3.2 pJ), which signoff/pending lists with its four recorded attempts. signoff says "on the schematic" whenever any block of a run comes from its schematic. In every whole-circuit row both flying-capacitor networks are the drawn and extracted mv_network (capacitance only) and the controller's kit cells are the kit's extracted layouts, while the comparators, divider, threshold select, bias, start-up, logic supply, rescue switch and output capacitor are schematics. Rows whose text begins "1/3 mode," hold the strap at VIN and run at tt only. The model rows compare the model, with its parameters from block runs at the corner, against one whole-circuit run. doc/datasheet.md is written from the same run. The last CI run, at 853993b in a clone beside this checkout (so with the lock compared), gave the same table to every printed digit and the same verdicts.
+The table is the one that `signoff run signoff/maevolt.toml` wrote (build/signoff/maevolt/spec/table.md) in the clean-clone CI run of 2026-12-25 at commit f75a18e, with a column added by scripts/readme_results.py that names the netlist each row was simulated on. That run ended in SIGNOFF OPEN: the only row missed outside the stretch row is ctrl_energy (3.30 pJ against our own 3.2 pJ), which signoff/pending lists with its four recorded attempts. signoff says "on the schematic" whenever any block of a run comes from its schematic. In every whole-circuit row both flying-capacitor networks are the drawn and extracted mv_network (capacitance only) and the controller's kit cells are the kit's extracted layouts, while the comparators, divider, threshold select, bias, start-up, logic supply, rescue switch and output capacitor are schematics. Rows whose text begins "1/3 mode," hold the strap at VIN and run at tt only. The model rows compare the model, with its parameters from block runs at the corner, against one whole-circuit run. doc/datasheet.md is written from the same run. The earlier clean-clone CI runs at 3f008a6 and 853993b, on the same circuits and benches, gave the same table to every printed digit and the same verdicts.
 
 In the 1/3 mode at 50 uA and tt the rail's mean is 0.906 V and its ripple 17.5 mV, with the networks carrying the load (no rescue turn-on over the measured transfers). The efficiency reads 38.9 % over one transfer of each network, but it moved between 31 and 39 % with the window of transfers in runs of this cut, so its margin over the 33 % row is not shown (failure note on third_efficiency). A change of the strap from VSS to VIN at 100 uA reaches the new window 13.9 us later with every flying-capacitor node inside -0.3 V to V_IN + 0.3 V.
 
@@ -201,6 +201,8 @@ The redrawn network has 171 transistors against 59 and about four times the extr
 | bias, rescue | 9 | 4 | 0.4 |
 
 The 218 runs took 133.6 minutes in all. The flow took 71.6 CPU s as flow/run.sh prints. The whole `.ci/run` in a fresh clone beside this checkout (`git clone . ../ci-clone`, then `HOME=$(mktemp -d) bash .ci/run` there) took 1231 s of wall time on 8 cores and 135.8 CPU-minutes, as the script prints, against a budget of 180, and ended with exit status 0. The longest run took 235 s. The run at 3f008a6, in a clone without ../shared beside it, took 1297 s and 144.3 CPU-minutes. On 2 cores the whole run needs about 70 minutes at this CPU time.
+
+The last clean-clone CI run, at f75a18e beside this checkout, gave the same figures and verdicts but took 1797 s of wall time and 209.8 CPU-minutes, over the budget of 180, and ended with exit status 0. Five of its six line-step runs (394 to 497 s) and its load step at ss_cold (459 s) ran over the 6 minutes that one run may take. The whole-circuit runs took up to 2.3 times as long as at 853993b, while the block benches took about the same time, and the quiescent bench at tt took 366 s in `signoff sim` with nothing else running. signoff/pending lists the overrun (ci-cpu-time), and the failure note on CI's CPU budget gives the times of each bench.
 
 ## Model
 

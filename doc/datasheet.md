@@ -2,7 +2,7 @@
 
 Maevolt is a clockless step-down switched-capacitor converter in SKY130 that holds a 1.65 V always-on rail at 0 to 200 uA from a 3.0 to 3.6 V cell in its 2/3 mode, and a 0.90 V rail in its 1/3 mode, which the strap third selects. A comparator on the rail fires two interleaved flying-capacitor networks in turn, with no oscillator, and a current-limited PMOS rescue switch catches overload and starts the rail from cold. The 1/3 mode is a first cut, with its rows at the typical corner.
 
-Every figure below comes from one run, the clean-clone CI run of 2026-12-25 at 3f008a6: `signoff run` of signoff/maevolt.toml (verdict OPEN) and of signoff/mv_network.toml (verdict PASS). This file and its plots were written by scripts/datasheet.py from that run's spec/table.md, spec/values.csv, run logs and waveforms.
+Every figure below comes from one run, the clean-clone CI run of 2026-12-25 at f75a18e: `signoff run` of signoff/maevolt.toml (verdict OPEN) and of signoff/mv_network.toml (verdict PASS). This file and its plots were written by scripts/datasheet.py from that run's spec/table.md, spec/values.csv, run logs and waveforms.
 
 ## Ports
 
@@ -42,7 +42,7 @@ model_efficiency_3v0 is a stretch row of 65 % and is missed at every corner. The
 
 ## Energy a transfer
 
-At 100 uA and tt, from the regulation, network, controller and no-load runs of the clean-clone CI run of 2026-12-25 at 3f008a6.
+At 100 uA and tt, from the regulation, network, controller and no-load runs of the clean-clone CI run of 2026-12-25 at f75a18e.
 
 | Part | pJ a transfer | Share (%) |
 |---|---|---|

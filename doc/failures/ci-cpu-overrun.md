@@ -18,3 +18,20 @@ Three more runs failed on the way, each in a CI run:
 - The start-up bench waits for the rail to be 10 mV inside its window before its last two transfers.
 
 The clean-clone run at 3f008a6 took 144.3 CPU-minutes, with its longest run at 280 s.
+
+## Over the budget again at f75a18e
+
+The clean-clone CI run at f75a18e, whose circuits and benches are those of 853993b, gave the same table to every printed digit but took 209.8 CPU-minutes and 1797 s (135.8 and 1231 s at 853993b). The run times below come from scripts/run_times.py on both runs.
+
+| Run | 853993b (s) | f75a18e (s) |
+|---|---|---|
+| linestep, ss_cold, 200 uA | 235 | 497 |
+| loadstep, ss_cold | 230 | 459 |
+| quiescent, tt | 144 | 329 |
+| brownout, ss_cold | 118 | 160 |
+| model, controller | 125 | 165 |
+| ctrl, ff_hot | 129 | 139 |
+| modechange, tt | 152 | 130 |
+| comparator, tt | 16 | 17 |
+
+Five of the six line-step runs (394 to 497 s) and the load step at ss_cold went over 6 minutes. The quiescent bench at tt took 366 s afterwards in `signoff sim` with nothing else running, so the runs are slower on this machine by themselves and not only through sharing it. The cause is not found, and nothing is mended yet. signoff/pending lists the overrun as ci-cpu-time.
