@@ -202,7 +202,7 @@ The redrawn network has 171 transistors against 59 and about four times the extr
 
 The 218 runs took 133.6 minutes in all. The flow took 71.6 CPU s as flow/run.sh prints. The whole `.ci/run` in a fresh clone beside this checkout (`git clone . ../ci-clone`, then `HOME=$(mktemp -d) bash .ci/run` there) took 1231 s of wall time on 8 cores and 135.8 CPU-minutes, as the script prints, against a budget of 180, and ended with exit status 0. The longest run took 235 s. The run at 3f008a6, in a clone without ../shared beside it, took 1297 s and 144.3 CPU-minutes. On 2 cores the whole run needs about 70 minutes at this CPU time.
 
-The last clean-clone CI run, at f75a18e beside this checkout, gave the same figures and verdicts but took 1797 s of wall time and 209.8 CPU-minutes, over the budget of 180, and ended with exit status 0. Five of its six line-step runs (394 to 497 s) and its load step at ss_cold (459 s) ran over the 6 minutes that one run may take. The whole-circuit runs took up to 2.3 times as long as at 853993b, while the block benches took about the same time, and the quiescent bench at tt took 366 s in `signoff sim` with nothing else running. signoff/pending lists the overrun (ci-cpu-time), and the failure note on CI's CPU budget gives the times of each bench.
+The last clean-clone CI run, at f75a18e beside this checkout, gave the same figures and verdicts but took 1797 s of wall time and 209.8 CPU-minutes, over the budget of 180, and ended with exit status 0. Five of its six line-step runs (394 to 497 s) and its load step at ss_cold (459 s) ran over the 6 minutes that one run may take. Some whole-circuit runs took up to 2.3 times as long as at 853993b and others less, while the block benches took about the same time. In `signoff sim` afterwards, with its two runs the only ones on the machine, the quiescent bench at tt took 366 s, and its 1/3 run 331 s against 128 s in CI. signoff/pending lists the overrun (ci-cpu-time), and the failure note on CI's CPU budget gives the times of each bench.
 
 ## Model
 

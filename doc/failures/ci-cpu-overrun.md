@@ -29,9 +29,10 @@ The clean-clone CI run at f75a18e, whose circuits and benches are those of 85399
 | loadstep, ss_cold | 230 | 459 |
 | quiescent, tt | 144 | 329 |
 | brownout, ss_cold | 118 | 160 |
-| model, controller | 125 | 165 |
-| ctrl, ff_hot | 129 | 139 |
+| model, controller, tt | 125 | 154 |
+| ctrl, ff_hot | 129 | 119 |
 | modechange, tt | 152 | 130 |
-| comparator, tt | 16 | 17 |
+| quiescent, tt, 1/3 mode | 155 | 128 |
+| comparator, tt | 16 | 16 |
 
-Five of the six line-step runs (394 to 497 s) and the load step at ss_cold went over 6 minutes. The quiescent bench at tt took 366 s afterwards in `signoff sim` with nothing else running, so the runs are slower on this machine by themselves and not only through sharing it. The cause is not found, and nothing is mended yet. signoff/pending lists the overrun as ci-cpu-time.
+Five of the six line-step runs (394 to 497 s) and the load step at ss_cold went over 6 minutes, while some runs took less time than at 853993b. The speed of a run also changed over time on this machine. Afterwards `signoff sim` of the quiescent bench at tt, with its two runs the only ones on the machine, took 366 s for the 2/3 run and 331 s for the 1/3 run, which had taken 128 s in the CI run. The cause is not found, and nothing is mended yet. signoff/pending lists the overrun as ci-cpu-time.
